@@ -1,0 +1,35 @@
+# aloteg: thermoelectric cold-start and always-on 1.2 V supply macro on SKY130.
+#   make sim    the main job: the whole-circuit cold start at 50 mV EMF, typical corner
+#   make test   what CI runs: the whole sign-off, the unit tests of the project's
+#               measurement code, and the pending list
+SHELL := /bin/bash
+CONFIG := signoff/aloteg.toml
+PYTHON ?= /usr/bin/python3
+JOBS ?= $(shell nproc)
+
+.PHONY: sim test signoff unit pending clean
+
+sim:
+	signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05,store0=0
+
+test: unit signoff pending
+
+unit:
+	@if ls tests/test_*.py >/dev/null 2>&1; then $(PYTHON) -m pytest -q tests; \
+	 else echo "unit: no measurement code with tests yet"; fi
+
+# signoff's last line is the verdict: SIGNOFF PASS, OPEN (all that failed is pending),
+# FAIL or ERROR. Only SIGNOFF PASS is signed off; FAIL and ERROR fail this target.
+signoff: | build
+	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
+	 last=$$(tail -n 1 build/signoff.log); \
+	 case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $$last"; exit 1;; esac
+
+pending:
+	@echo "---- signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
+
+clean:
+	rm -rf build
+
+build:
+	mkdir -p build
