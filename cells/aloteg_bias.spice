@@ -1,3 +1,84 @@
-* aloteg_bias: placeholder until its first cut lands (ports as architecture section 2)
+* aloteg_bias: beta-multiplier reference with a kick start-up, three bias outputs and EN
 .subckt aloteg_bias VSTORE VSS IB_LDO IB_CMP IB_CLP EN
+
+* core
+* MN1 unit NMOS diode, weak inversion at 20 nA; L 4 for output resistance
+xmn1  nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+* MN2 8x the unit: n Ut ln 8 across RB
+xmn2  pb nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 ad=20 as=20 pd=81 ps=81
+* RB about 4.4 Mohm sets 20 nA a branch at tt
+xrb   rs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4700
+* PMOS mirror, Vsg near 0.9 V at 20 nA leaves headroom at a 1.8 V store
+xmp3  pb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+xmp4  nb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+
+* outputs, 1:1 copies of MP3 (20 nA each)
+xmp5  IB_LDO pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+xmp6  IB_CMP pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+xmp7  IB_CLP pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+
+* start-up
+* The kick draws no standing current: CSU lifts su on every store rise, MK then pulls pb
+* low until MNSU, a copy of the running core, discharges su. A dip pulls su below VSS
+* (clamped by MNSU's drain junction), so the next rise kicks again.
+* CSU 200 fF, large against su's own 10 fF, so su follows even a 10 ms ramp
+xcsu  VSTORE su sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* MK only has to beat 20 nA
+xmk   pb su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* MNSU 1/5 of MN1, about 4 nA once the core runs
+xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* store detector
+* The store trips it at I R + Vsg(MPD) + Vgs(MNDET). I R is PTAT and a resistor ratio to
+* RB, so it offsets part of the fall of both thresholds with temperature and process.
+* While EN is high MPH shorts RH, which lowers the threshold by I RH: the hysteresis.
+* RH about 22 Mohm, the hysteresis (0.45 V at 20 nA)
+xrh   VSTORE h VSS sky130_fd_pr__res_high_po w=0.35 l=23500
+* RD about 17 Mohm, sized so that EN falls below 1.95 V at ss_cold
+xrd   h a VSS sky130_fd_pr__res_high_po w=0.35 l=18500
+* MPH shorts RH while EN is high (enb low)
+xmph  h enb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* MPD PMOS diode in its own well, Vsg about 0.9 V at 20 nA
+xmpd  b b a a sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+* MNS copy of MN1, the detector's 20 nA
+xmns  b nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+* MNDET trips near 0.5 V against MPU's 1 nA
+xmndet et b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+* MPU weak copy of the core (W/L 1/8 against 10/4, about 1 nA)
+xmpu  et pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* CET 50 fF to the store, so et follows a fast ramp until the detector has settled
+xcet  VSTORE et sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* inverter et -> st (st high above the threshold); long PMOS limits the crossing current
+xmpi1 st et VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmni1 st et VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* bias-good
+* MPBG is a weak copy (about 0.4 nA) into CBG, so bg rises about 0.4 ms after the core
+* has started, and a kick that briefly pulls pb low cannot raise it. MNLK, an off NMOS,
+* leaks bg away only while the core is dead.
+xmpbg bg pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnlk bg VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xcbg  bg VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* EN = st AND bg, minimum devices driving gates only
+xmpn1 enb st VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpn2 enb bg VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnn1 enb st n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnn2 n1 bg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpo  EN enb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.42 as=0.42 pd=2.68 ps=2.68
+xmno  EN enb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* wire loads, about 0.1 fF/um
+cwpb  pb  VSS 10f
+cwnb  nb  VSS 10f
+cwrs  rs  VSS 3f
+cwsu  su  VSS 3f
+cwh   h   VSS 5f
+cwa   a   VSS 3f
+cwb   b   VSS 3f
+cwet  et  VSS 3f
+cwst  st  VSS 2f
+cwbg  bg  VSS 2f
+cwn1  n1  VSS 1f
+cwenb enb VSS 3f
 .ends aloteg_bias
