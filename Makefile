@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 .PHONY: sim test signoff unit pending clean
 
 sim:
-	signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05,store0=0
+	signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05 --at store0=0
 
 test: unit signoff pending
 

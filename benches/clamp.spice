@@ -10,7 +10,8 @@ rfeed sta 0 1g
 xsta  sta 0 board_store
 vprobe sta pa dc 0 ac 1
 xcla  pa 0 iba aloteg_clamp
-* IB from the store through 135 Mohm (about 20 nA at 3.3 V) until the bias cell lands
+* IB from the store through 135 Mohm (about 20 nA at 3.3 V) stands in for the bias's IB_CLP,
+* because an operating point can leave the beta multiplier in its zero state.
 rba   pa iba 135meg
 cw_a  pa 0 60f
 

@@ -30,12 +30,8 @@ rs4 sar4 0 1meg
 xmac gate drn vstore vout vref vtest vddt cmp sar0 sar1 sar2 sar3 sar4
 + fuse0 fuse1 fuse2 fuse3 fuse4 0 aloteg
 
-* The bias cell is still a placeholder, so the clamp's IB comes from the store through
-* 135 Mohm (about 20 nA at 3.3 V).
-rbias vstore xmac.ib_clp 135meg
-
 .save v(gate) v(vstore) v(vout)
-.tran 20n 3m 0 80n uic
+.tran 20n 8m 0 80n uic
 
 .control
 set num_threads=1
