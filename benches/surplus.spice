@@ -31,6 +31,8 @@ xmac gate drn vstore vout vref vtest vddt cmp sar0 sar1 sar2 sar3 sar4
 + fuse0 fuse1 fuse2 fuse3 fuse4 0 aloteg
 
 .save v(gate) v(vstore) v(vout)
+* Looser reltol and KLU for this long whole-macro run, as in the system bench
+.option reltol=1e-3 klu
 .tran 20n 8m 0 80n uic
 
 .control
