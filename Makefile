@@ -7,9 +7,16 @@ CONFIG := signoff/aloteg.toml
 PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test signoff unit pending clean
+.PHONY: sim test signoff unit pending clean rtl
 
-sim:
+rtl: build/rtl/aloteg_trim_sar
+
+# trim SAR and the tester's code sweep, for the trim bench's d_cosim instance
+build/rtl/aloteg_trim_sar: benches/trim_cosim.sv rtl/aloteg_trim_sar.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/trim_cosim.sv rtl/aloteg_trim_sar.sv
+
+sim: rtl
 	signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05 --at store0=0
 
 test: unit signoff pending
@@ -20,7 +27,7 @@ unit:
 
 # signoff's last line is the verdict: SIGNOFF PASS, OPEN (all that failed is pending),
 # FAIL or ERROR. Only SIGNOFF PASS is signed off; FAIL and ERROR fail this target.
-signoff: | build
+signoff: rtl | build
 	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
 	 last=$$(tail -n 1 build/signoff.log); \
 	 case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $$last"; exit 1;; esac
