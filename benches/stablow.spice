@@ -2,9 +2,10 @@
 .include $ROOT/benches/board.spice
 .param vdd=2.0 iload=1e-5 vset=2.0
 
-* the tester's supply behind 10 ohm into the store; the transient brings it down from 3.3 V
-* at 0.1 V/ms to find EN's fall, the AC run holds it at vset
-Vsup sp VSS dc {vset} pwl(0 3.3 1m 3.3 19m 1.5)
+* the tester's supply behind 10 ohm into the store; a transient brings it down from 3.3 V
+* at 0.1 V/ms to vlow and holds it there, the AC run holds it at vset
+.param vlow=1.5 tdn={1e-3+(3.3-vlow)*1e-2} thold={tdn+2e-3}
+Vsup sp VSS dc {vset} pwl(0 3.3 1m 3.3 {tdn} {vlow} {thold} {vlow})
 Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
 xload VOUT VSS board_load
@@ -54,13 +55,19 @@ cwtb2 tb2 VSS 15f
 cwtb3 tb3 VSS 15f
 cwtb4 tb4 VSS 15f
 
-* EN-high state: core running, detector past its threshold, rail up
-.nodeset v(xbias.pb)={vset-0.92} v(xbias.nb)=0.67 v(xbias.rs)=0.085 v(xbias.su)=0
-+ v(xbias.et)=0 v(xbias.st)={vset} v(xbias.bg)={vset} v(xbias.enb)=0 v(en)={vset}
-+ v(xbias.h)={vset} v(xbias.a)={vset-0.4} v(xbias.b)={vset-1.25}
-+ v(VOUT)=1.2 v(xldo.g)={vset-1.0} v(xldo.tail)=0.3 v(xldo.d1)={vset-0.9} v(xldo.fb)=1.0
+* EN-high state: core running, detector past its threshold, rail up; the AC run sets
+* every value from the end of a descent that held EN high
+.param nspb={vset-0.92} nsnb=0.67 nsrs=0.085 nssu=0 nset=0 nsst={vset} nsbg={vset}
++ nsenb=0 nsn1=0 nsen={vset} nsh={vset} nsa={vset-0.4} nsb={vset-1.25} nsvout=1.2
++ nsg={vset-1.0} nstail=0.3 nsd1={vset-0.9} nsfb=1.0
+.nodeset v(xbias.pb)={nspb} v(xbias.nb)={nsnb} v(xbias.rs)={nsrs} v(xbias.su)={nssu}
++ v(xbias.et)={nset} v(xbias.st)={nsst} v(xbias.bg)={nsbg} v(xbias.enb)={nsenb}
++ v(xbias.n1)={nsn1} v(en)={nsen} v(xbias.h)={nsh} v(xbias.a)={nsa} v(xbias.b)={nsb}
++ v(VOUT)={nsvout} v(xldo.g)={nsg} v(xldo.tail)={nstail} v(xldo.d1)={nsd1} v(xldo.fb)={nsfb}
 
-.save v(VSTORE) v(en) v(VOUT) v(VREF) v(xldo.fb)
+.save v(VSTORE) v(en) v(VOUT) v(VREF) v(xldo.fb) v(xldo.g) v(xldo.tail) v(xldo.d1)
+.save v(xbias.pb) v(xbias.nb) v(xbias.rs) v(xbias.su) v(xbias.et) v(xbias.st) v(xbias.bg)
+.save v(xbias.enb) v(xbias.n1) v(xbias.h) v(xbias.a) v(xbias.b)
 .csparam vddc={vdd}
 .control
 set num_threads=1
@@ -68,6 +75,7 @@ setplot const
 let fall_found = 0
 let vfall = 0
 let state_ok = 0
+let hold_ok = 0
 
 * EN's fall at this corner: an operating point at 3.3 V, 1 ms there while the detector's
 * small nodes recover from the transient's start, and a slow descent
@@ -90,10 +98,61 @@ end
 destroy all
 setplot const
 
-* 40 mV above the fall (the descent lags the DC threshold by about 20 mV), in the EN-high
-* state (nodeset) and checked
+* 40 mV above the fall (the descent lags the DC threshold by about 20 mV): a second descent
+* that stops there and holds 2 ms, EN checked high at its end; its end state is the
+* operating point's nodeset
 if fall_found > 0
   let vuse = vfall + 0.04
+  let tstop = 1e-3 + (3.3 - vuse)*1e-2 + 2e-3
+  alterparam vset = 3.3
+  alterparam vlow = $&vuse
+  reset
+  op
+  tran 5u $&tstop 0 20u uic
+  let k = length(time) - 1
+  let en_hold = v(en)[k]
+  print en_hold
+  if en_hold > 0.8*v(VSTORE)[k]
+    let const.hold_ok = 1
+  end
+  let x = v(xbias.pb)[k]
+  alterparam nspb = $&x
+  let x = v(xbias.nb)[k]
+  alterparam nsnb = $&x
+  let x = v(xbias.rs)[k]
+  alterparam nsrs = $&x
+  let x = v(xbias.su)[k]
+  alterparam nssu = $&x
+  let x = v(xbias.et)[k]
+  alterparam nset = $&x
+  let x = v(xbias.st)[k]
+  alterparam nsst = $&x
+  let x = v(xbias.bg)[k]
+  alterparam nsbg = $&x
+  let x = v(xbias.enb)[k]
+  alterparam nsenb = $&x
+  let x = v(xbias.n1)[k]
+  alterparam nsn1 = $&x
+  let x = v(en)[k]
+  alterparam nsen = $&x
+  let x = v(xbias.h)[k]
+  alterparam nsh = $&x
+  let x = v(xbias.a)[k]
+  alterparam nsa = $&x
+  let x = v(xbias.b)[k]
+  alterparam nsb = $&x
+  let x = v(VOUT)[k]
+  alterparam nsvout = $&x
+  let x = v(xldo.g)[k]
+  alterparam nsg = $&x
+  let x = v(xldo.tail)[k]
+  alterparam nstail = $&x
+  let x = v(xldo.d1)[k]
+  alterparam nsd1 = $&x
+  let x = v(xldo.fb)[k]
+  alterparam nsfb = $&x
+  destroy all
+  setplot const
   alterparam vset = $&vuse
   reset
   op
@@ -103,8 +162,9 @@ if fall_found > 0
   let vout_v = v(VOUT)
   print en_v
   print vout_v
-  * EN must be high and VOUT within 8% of 1.2 V, or no figure
-  let const.state_ok = 1
+  * EN must have held high in the descent and be high here, VOUT within 8% of 1.2 V, or
+  * no figure
+  let const.state_ok = const.hold_ok
   if en_v < 0.8*vstore_v
     let const.state_ok = 0
   end
