@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, in three rounds (R1 to R7, R8 to R12,
+R13 to R16). Each line below is one fault they showed, with its failing case worked from
+the plan, how severe it is, the fix now in the design, and the bench, row or run that
+covers it. Rows named here stand in ``signoff/aloteg.toml``; a row that is not met yet is
+in ``signoff/pending`` with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 50 mV from rest: the pass device opens at once onto the 22 nF store, the store
+       shares into 47 nF and falls below what the bias needs; under ``uic`` the pass gate
+       starts at 0 V, so VOUT can pass 1.14 V with no working LDO.
+     - high
+     - EN (a hysteretic store detector ANDed with bias-good) holds the pass gate at
+       VSTORE until the store is above about 2.1 V; t_rail counts only with the bias
+       running and VOUT inside 8 %.
+     - system bench (``system_coldstart``, ``coldstart_vout_peak``); ``en_rise``,
+       ``en_fall``; the store dip in the start-up bench
+   * - R2
+     - A code trimmed with 1.8 V gate drive is read at 1.2 V in use; switches near
+       0.5 V above VSS are then off, and all-low fuses give a rail below 1.14 V.
+     - high
+     - Every switch is gated at VSTORE through level shifters; all-low pins are the
+       mid code (MSB inverted).
+     - rail bench at every corner (code applied on FUSE0..4 at 0/1.2 V, VDDT = 0)
+   * - R3
+     - A PMOS D1 forward-biases its well every cycle; a diode-connected NMOS D2
+       conducts through its source junction into the substrate.
+     - high
+     - D2's gate biased from a 1:20 replica so that its channel conducts first. D1 is a
+       diode-connected PMOS whose n-well a bulk switch holds at the higher of X and OUT,
+       because the kit's isolated-p-well diodes stop ngspice here (doc/notes); the
+       isolated-p-well NMOS stays listed in signoff/pending.
+     - harvest bench: ``d2_junction_share``, ``d1_well_share``
+   * - R4
+     - C1 loads the tank while the diodes conduct, so f falls to about 125 kHz; a
+       doubler sized at 50 mV delivers almost nothing at 40 mV.
+     - high
+     - Tank budgeted as Cgg + wiring + 0.25 C1; sized from the 40 mV row.
+     - harvest bench at 40 mV (``harvest_40mv``), printing f and GATE's swing
+   * - R5
+     - A plain diode-stack clamp spans 0.7 V from 1 to 250 uA and moves 0.3 to 0.7 V
+       over process and temperature: it either passes 3.6 V cold or leaks at 2.0 V hot.
+     - high
+     - A MOS-stack sense against a bias current, with gain, drives a wide NMOS shunt;
+       a plain stack backs it up when the bias is dead.
+     - clamp bench (``clamp_250ua``, ``clamp_leak_2v``); surplus bench
+       (``surplus_store``). Open: the first-cut sense is a PMOS stack, so the knee still
+       moves with the corners (3.72 V at 250 uA at ss_cold, 377 nA at 2.0 V at ff_hot);
+       both rows are in signoff/pending.
+   * - R6
+     - At 150 mV GATE swings 6 to 9 V peak against the native device's 5.5 V rating.
+     - high
+     - A GATE limiter of back-to-back diode stacks in isolated wells, knee 4.5 to 5 V.
+     - surplus bench (``surplus_gate_peak``). Open: 4.76 V at tt but 5.16 V at ss_cold,
+       listed in signoff/pending.
+   * - R7
+     - The plan's own arithmetic: crossover 25 to 60 kHz, not 1 kHz; R_ota under
+       30 Mohm; runs left out of the CI count.
+     - low
+     - Corrected in the plan.
+     - none needed (arithmetic)
+   * - R8
+     - In use the unpowered SAR's output junctions clamp a fuse-driven pin to about
+       0.6 V, so the fused code is lost and the fuse driver loads the rail.
+     - high
+     - Separate FUSE0..4 and SAR0..4 inputs reaching only gates in ``aloteg_trimsel``;
+       VDDT up selects the SAR, otherwise the fuses; a weak pull-down holds VDDT low.
+     - rail bench (code held on FUSE0..4, VDDT = 0); system bench (VDDT = 0, fuses low)
+   * - R9
+     - The rail bench picked the ideal code (half a step), while the SAR lands up to a
+       step low plus the comparator's offset; a part at 1.9 % read would ship at 2.5 %.
+     - high
+     - Per sample, the code is found once with the SAR's rule and that sample's
+       transistor comparator at 27 C, 2.5 V, 5 uA, then held at every condition.
+     - rail bench (``rail_trimmed``)
+   * - R10
+     - Binary segments in the lower leg give steps from 0.3 % to 1.5 %, or only -4.5 %
+       of span with steps under 0.8 %.
+     - high
+     - A string of 32 taps near VREF into the OTA's inverting input through a switch
+       tree carrying no DC current: equal steps of about 0.5 %.
+     - rail bench (``ladder_step``, ``ladder_span_low``, ``ladder_span_high``)
+   * - R11
+     - The clamp is a loop with crossover near 50 kHz and a sense pole at a few kHz:
+       under 10 degrees, the store can ring.
+     - medium
+     - The clamp compensated so that the store is its dominant pole.
+     - clamp bench (``clamp_phase_margin`` at 1, 50 and 250 uA)
+   * - R12
+     - D1's p-well to deep n-well junction is a vertical PNP to the substrate;
+       ngspice delivers its current to the store and the harvest figure counts it.
+     - high
+     - The well current is subtracted from ``i_store_ua`` and printed as a share. With
+       D1 a PMOS in a switched n-well, the share counted is D1's p+ to n-well current.
+     - harvest bench (``d1_well_share``, ``harvest_50mv``, ``harvest_40mv``)
+   * - R13
+     - A SAR searching the pin code starts at n = 0 (MSB inverted) and tops out two
+       codes below a part with no mismatch.
+     - high
+     - The SAR searches the tap index n and drives the pin format (trim[4] = NOT n[4]).
+     - trim bench (``trim``)
+   * - R14
+     - The tap's pole counts only the tree, not the string's 1.3 Mohm, and collapses
+       below a 2.0 V store while EN is still high.
+     - medium
+     - The pole criterion counts tree plus string down to EN's fall.
+     - stablow bench (``phase_margin_low_store``, ss_cold)
+   * - R15
+     - A 2.0 V store sits inside EN's hysteresis: an operating point may come up with
+       EN low and a dead rail, and a failed measure reads a false figure.
+     - high
+     - Every 2.0 V bench brings the store down from above EN's rise and fails with EN
+       low or VOUT outside 8 %; EN's fall is held below 1.95 V.
+     - stab, loadstep, rail benches; ``en_fall``
+   * - R16
+     - The trim bench ran at 27 C, 2.5 V and 1.8 V everywhere, so the corner's VDDT,
+       temperature and store were never tried.
+     - medium
+     - The trim bench takes the corner's temperature, store and ``vtest``.
+     - trim bench at every corner (``trim``)
+
+Start-up of the bias was checked once by hand: in a scratch copy with the start-up device
+(MK) removed, the start-up bench printed ``iref_err_pct = 99.977`` at vdd 2.0 V and tramp
+10 us (tt), so a bias that never starts fails the ``bias_startup`` row. At the other three
+points of that row the core still started in ngspice through parasitic coupling. No switch
+for this check is in the product.
