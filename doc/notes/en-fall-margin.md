@@ -13,3 +13,8 @@ in signoff/pending).
 The low-store bench now comes down from 3.3 V to EN's fall plus 40 mV, holds 2 ms, checks
 that EN is high, and takes every node's voltage at the end of the hold as the operating
 point's nodeset. At ss_cold it prints 58.3 degrees at a 1.966 V store.
+
+The stab bench still uses a fixed EN-high nodeset. In the full sign-off run its operating
+point at ss_cold and a 2.0 V store came up with EN low (EN 17 nV, VOUT -1.6 V at 10 uA),
+so no phase margin was printed at 0, 1 and 10 uA there. The fix is the same descent that
+stablow now uses; until then the row is listed in signoff/pending.
