@@ -27,8 +27,8 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
 Every figure below comes from the transistor schematics (no layout is drawn yet) at the
 typical corner (tt: 27 C, store 2.5 V unless the row sets it), from `signoff sim
 signoff/aloteg.toml BENCH --corner tt` runs of the benches named. Nothing here is
-signed off: the last full sign-off run's verdict and every open item are in
-`signoff/pending`, and the other corners' misses are listed there.
+signed off: the last full `signoff run` on a clean clone ended SIGNOFF OPEN, and every
+open item, the other corners' misses among them, is listed in `signoff/pending`.
 
 | row | limit | tt figure | bench, condition |
 |---|---|---|---|
@@ -53,7 +53,8 @@ signed off: the last full sign-off run's verdict and every open item are in
 | clamp phase margin, 1 to 250 uA | at least 50 deg | 85.1 deg | clamp |
 | GATE peak / free store, 150 mV | at most 5.0 V / 3.6 V | 4.76 / 3.04 V | surplus |
 
-The low-store stability row is held at ss_cold: 58.3 degrees at a 1.966 V store (stablow).
+The low-store stability row is held at ss_cold: 58.3 degrees at a 1.966 V store (stablow,
+schematic, from the full sign-off run).
 The cold-start rows of the real-number model, the SAR's own bench and its OpenROAD flow
 are not built yet.
 
