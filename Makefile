@@ -7,7 +7,10 @@ CONFIG := signoff/aloteg.toml
 PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test signoff unit pending clean rtl
+.PHONY: sim test signoff unit pending clean rtl layout crossings
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.tcl,build/%.gds,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 rtl: build/rtl/aloteg_trim_sar
 
@@ -25,12 +28,28 @@ unit:
 	@if ls tests/test_*.py >/dev/null 2>&1; then $(PYTHON) -m pytest -q tests; \
 	 else echo "unit: no measurement code with tests yet"; fi
 
-# signoff's last line is the verdict: SIGNOFF PASS, OPEN (all that failed is pending),
-# FAIL or ERROR. Only SIGNOFF PASS is signed off; FAIL and ERROR fail this target.
-signoff: rtl | build
-	@set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
-	 last=$$(tail -n 1 build/signoff.log); \
-	 case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $$last"; exit 1;; esac
+# drawn cells: one Magic script each, from the kit's device generators
+layout: $(LAYOUTS)
+
+build/%.gds: layout/%.tcl | build
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/$*.magic.log 2>&1 \
+	 || { tail -n 20 build/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# Every configuration in signoff/ runs at once, each with its own log. signoff's last line
+# is the verdict: SIGNOFF PASS, OPEN (all that failed is pending), FAIL or ERROR. Only
+# SIGNOFF PASS is signed off; FAIL and ERROR fail this target.
+signoff: rtl layout | build
+	@pids=(); for config in $(CONFIGS); do \
+	   name=$$(basename $$config .toml); \
+	   signoff run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & pids+=($$!); \
+	 done; for pid in $${pids[@]}; do wait $$pid || true; done; \
+	 status=0; for config in $(CONFIGS); do \
+	   name=$$(basename $$config .toml); log=build/signoff-$$name.log; \
+	   echo "==== signoff run $$config"; cat $$log; \
+	   last=$$(tail -n 1 $$log); \
+	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $$config: $$last"; status=1;; esac; \
+	 done; exit $$status
 
 pending:
 	@echo "---- signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending

@@ -90,3 +90,37 @@ Cclk  CLK VSS 2p
 Iload VOUT VSS dc {iload}
 Cwl   VOUT VSS 5p
 .ends board_load
+
+* ---------------------------------------------------------------- in use: tester absent, fuses unprogrammed
+* The condition every bench uses when the part is in the patch. The tester's pins sit on
+* their pads: VDDT and VTEST float (1 Mohm stands for the pad's leakage, VDDT is held low
+* inside), the unpowered SAR's outputs float likewise and CMP drives only its pad. The
+* host's fuse drivers hold FUSE0..4 low (unprogrammed, the mid code) through their 1 kohm
+* output resistance.
+.subckt board_use VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 VSS
+Rvddt VDDT VSS 1meg
+Cvddt VDDT VSS 2p
+Rvtst VTEST VSS 1meg
+Cvtst VTEST VSS 2p
+Ccmp  CMP VSS 2p
+Rs0 SAR0 VSS 1meg
+Rs1 SAR1 VSS 1meg
+Rs2 SAR2 VSS 1meg
+Rs3 SAR3 VSS 1meg
+Rs4 SAR4 VSS 1meg
+Cs0 SAR0 VSS 1p
+Cs1 SAR1 VSS 1p
+Cs2 SAR2 VSS 1p
+Cs3 SAR3 VSS 1p
+Cs4 SAR4 VSS 1p
+Rf0 FUSE0 VSS 1k
+Rf1 FUSE1 VSS 1k
+Rf2 FUSE2 VSS 1k
+Rf3 FUSE3 VSS 1k
+Rf4 FUSE4 VSS 1k
+Cf0 FUSE0 VSS 1p
+Cf1 FUSE1 VSS 1p
+Cf2 FUSE2 VSS 1p
+Cf3 FUSE3 VSS 1p
+Cf4 FUSE4 VSS 1p
+.ends board_use

@@ -46,7 +46,7 @@ Cf3 fuse3 0 1p
 Cf4 fuse4 0 1p
 
 .ic v(VSTORE)={store0}
-.save v(vout) v(vstore) v(xdut.en) v(gate) v(xdut.xbias.rs)
+.save v(vout) v(vstore) v(xdut.xreg.en) v(gate) v(xdut.xreg.xbias.rs)
 * Looser reltol, KLU and a 250 ns step limit for this long run: at reltol 1e-4 the whole
 * circuit needs about 100 s of CPU a millisecond. On the harvest bench (tt, 50 mV) these
 * settings read 1.4 % less store current than the sign-off's, so they err on the slow side.
@@ -60,7 +60,7 @@ set wr_vecnames
 run
 * The reference current is read across the beta multiplier's resistor (res_high_po 0.35 x
 * 4700 um, about 4.68 Mohm at tt); only its ratio to its final value is used.
-let ibias_na = v(xdut.xbias.rs) / 4.68e6 * 1e9
+let ibias_na = v(xdut.xreg.xbias.rs) / 4.68e6 * 1e9
 linearize v(vout) v(vstore) ibias_na
 wrdata system.dat v(vout) v(vstore) ibias_na
 meas tran vout_end avg v(vout) from=20.9m to=21m

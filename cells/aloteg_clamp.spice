@@ -1,5 +1,5 @@
 * aloteg_clamp: store shunt clamp, PMOS stack sensed against the bias current
-.subckt aloteg_clamp VSTORE VSS IB
+.subckt aloteg_clamp VSTORE VSS IB VREF
 
 * bias input
 * IB's NMOS diode and its 1:1 sink on the sense node. W/L 2/8 keeps 20 nA in weak
