@@ -1,5 +1,6 @@
 * trim: the SAR in Icarus against the transistor comparator, trim select and LDO
 .include $ROOT/benches/board.spice
+.include $ROOT/cells/aloteg_reg.spice
 .param vdd=2.5 vtest=1.8
 * The store comes down to {vdd} from vtop, above EN's rise at every corner, so EN is high
 * at the ss_cold store of 2.0 V as it is after a charge in use.
@@ -40,32 +41,11 @@ Cf2 FUSE2 VSS 1p
 Cf3 FUSE3 VSS 1p
 Cf4 FUSE4 VSS 1p
 
-* the macro's trim path, wired as in cells/aloteg.spice
-xbias VSTORE VSS ib_ldo ib_cmp ib_clp en aloteg_bias
-xldo VSTORE VOUT VREF ib_ldo en t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 VSS aloteg_ldo
-xsel VSTORE VOUT VDDT FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 SAR0 SAR1 SAR2 SAR3 SAR4
-+ t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 VSS aloteg_trimsel
-xcmp VDDT VOUT VTEST CMP ib_cmp VSS aloteg_trimcmp
-* the clamp's bias input, its NMOS diode
-xdclp ib_clp ib_clp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-
-* top-level wire loads as in cells/aloteg.spice; CMP runs 150 um into the SAR's input
-cwl ib_ldo VSS 20f
-cwc ib_cmp VSS 20f
-cwk ib_clp VSS 20f
-cwe en VSS 30f
-cwo VOUT VSS 40f
-cwcmp CMP VSS 20f
-cwt0 t0 VSS 15f
-cwt1 t1 VSS 15f
-cwt2 t2 VSS 15f
-cwt3 t3 VSS 15f
-cwt4 t4 VSS 15f
-cwtb0 tb0 VSS 15f
-cwtb1 tb1 VSS 15f
-cwtb2 tb2 VSS 15f
-cwtb3 tb3 VSS 15f
-cwtb4 tb4 VSS 15f
+* the regulator, with the clamp on its bias output; CMP runs 150 um into the SAR's input
+xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
+xclp VSTORE VSS ib_clp VREF aloteg_clamp
+cwcmp CMP VSS 15f
 
 * SAR (Icarus) and the tester's code sweep after it (benches/trim_cosim.sv); a vector's
 * first node is its MSB
@@ -93,7 +73,7 @@ Csweep SWEEP VSS 50f
 * the tester's sweep timing in clock cycles (trim_cosim's HOLD and FIRST) and the period
 .param hold=4 first=64 tclk=30.518u
 
-.save v(VOUT) v(VSTORE) v(VDDT) v(CMP) v(DONE) v(en) v(CLK) v(RSTN) v(START)
+.save v(VOUT) v(VSTORE) v(VDDT) v(CMP) v(DONE) v(xreg.en) v(CLK) v(RSTN) v(START)
 + v(SWEEP) v(SAR0) v(SAR1) v(SAR2) v(SAR3) v(SAR4)
 
 .csparam vddc={vdd} tstopc={tstop} holdc={hold} firstc={first} tclkc={tclk}
@@ -130,7 +110,7 @@ else
     echo "trim: the tester's sweep was not running where it was read"
   end
 end
-meas tran en_min_v min v(en) from=1.5m to=$&tstopc
+meas tran en_min_v min v(xreg.en) from=1.5m to=$&tstopc
 if en_min_v < 0.8*vddc
   let sar_ok = 0
   let sweep_ok = 0
