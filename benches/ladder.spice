@@ -82,16 +82,24 @@ while n < 32
   let n = n + 1
 end
 
-* EN high at every code and the mid code's rail within 8%, or no figure
+* EN high and the rail in regulation at every code (within 12% of 1.2 V, outside the
+* +-9% span), or no figure
 let en_min_v = vecmin(en_code)
+let vout_min_v = vecmin(vout_code)
+let vout_max_v = vecmax(vout_code)
 let vout_mid_v = vout_code[16]
 print en_min_v
+print vout_min_v
+print vout_max_v
 print vout_mid_v
 let sweep_ok = descent_ok
 if en_min_v < 0.8*vddc
   let sweep_ok = 0
 end
-if abs(vout_mid_v - 1.2) > 0.096
+if vout_min_v < 1.056
+  let sweep_ok = 0
+end
+if vout_max_v > 1.344
   let sweep_ok = 0
 end
 let sweep_checked = sweep_ok
