@@ -7,7 +7,7 @@ CONFIG := signoff/aloteg.toml
 PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test signoff unit pending clean rtl layout crossings
+.PHONY: sim test signoff unit pending clean rtl layout crossings coldstarts
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -50,6 +50,14 @@ signoff: rtl layout | build
 	   last=$$(tail -n 1 $$log); \
 	   case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off failed: $$config: $$last"; status=1;; esac; \
 	 done; exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
+crossings: rtl
+	JOBS=$(JOBS) crossings/run.sh
+
+# the whole-circuit cold start at ss_cold and ff_hot, outside CI (doc/coldstart-corners.md)
+coldstarts: rtl
+	crossings/coldstarts.sh
 
 pending:
 	@echo "---- signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending
