@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, in three rounds (R1 to R7, R8 to R12,
-R13 to R16). Each line below is one fault they showed, with its failing case worked from
+R13 to R16). The first landed circuit, its waveforms and the plan revised for it were then
+reviewed twice more (R17 to R24, R25 to R29). Each line below is one fault they showed, with its failing case worked from
 the plan, how severe it is, the fix now in the design, and the bench, row or run that
 covers it. Rows named here stand in ``signoff/aloteg.toml``; a row that is not met yet is
 in ``signoff/pending`` with its figure.
@@ -129,6 +130,95 @@ in ``signoff/pending`` with its figure.
      - medium
      - The trim bench takes the corner's temperature, store and ``vtest``.
      - trim bench at every corner (``trim``)
+   * - R17
+     - The clamp's knee is three PMOS Vsg plus the shunt's Vgs: 2.08 V at 1 uA at ff_hot,
+       3.71 V at 250 uA at ss_cold, so the store never reaches 3.3 V when fast and hot.
+     - high
+     - The knee is referenced to a quantity that holds over process and temperature
+       (see the clamp cell's comments); a plain stack stays as the backstop.
+     - clamp bench at every corner (``clamp_knee``, ``clamp_250ua``, ``clamp_leak_2v``,
+       ``clamp_phase_margin``)
+   * - R18
+     - EN fell at 1.55 V at ff_hot, where the tap tree's switches have 0.55 V of drive,
+       and the low-store stability row looked at ss_cold only.
+     - medium
+     - EN's fall is held between 1.8 and 1.95 V; the low-store bench runs at every
+       corner, 40 mV above that corner's own fall.
+     - ``en_fall`` (min and max), ``phase_margin_low_store`` at every corner
+   * - R19
+     - The stab bench's fixed nodeset came up with EN low at ss_cold and a 2.0 V store,
+       so the locked phase-margin row had no figure there.
+     - medium
+     - One shared descent (``benches/instore.spice`` and ``benches/instore.ngs``) starts
+       the regulator from rest, brings the store down from 3.3 V and copies its end state
+       into the nodeset; stab, stablow, rail and ladder take their operating points
+       from it.
+     - ``phase_margin`` at ss_cold, 2.0 V
+   * - R20
+     - At EN's rise the pass device dumped the store into the 47 nF output in three
+       bursts; VOUT reached 1.290 V and was still 4.7 % high 10 ms later, since only the
+       string's 150 nA pulls it down.
+     - high
+     - A start-up current limit on the pass device (see the LDO cell).
+     - ``coldstart_vout_peak`` (1.23 V) and ``coldstart_settle`` (2 % 5 ms after VOUT
+       first passes 1.14 V) at tt; ``make coldstarts`` at ss_cold and ff_hot
+       (doc/coldstart-corners.md)
+   * - R21
+     - CI took 39 to 44 minutes; the store0 = 3.0 V runs simulated the full 21 ms.
+     - medium
+     - The system bench stops 5 ms after VOUT first passes 1.14 V; each bench's CPU time
+       is listed in doc/ci-time.md.
+     - the full CI run's wall time
+   * - R22
+     - D2's bias and the clamp's leakage drain the store outside every figure.
+     - medium
+     - The idle bench also simulates the whole macro with the TEG at 0 V and prints its
+       store current at 2.0 and 3.3 V.
+     - ``standing_store`` (tt, 2.0 V); ``standing_store_all`` printed at every corner
+   * - R23
+     - The absent tester and the unprogrammed fuses were written three ways.
+     - low
+     - One board subcircuit, ``board_use``, in ``benches/board.spice``.
+     - every bench in the use condition instances it
+   * - R24
+     - Seven benches copied the regulator's wiring.
+     - medium
+     - ``cells/aloteg_reg.spice`` holds it once; ``cells/aloteg.spice`` and every
+       regulator bench instance it.
+     - the benches name ``aloteg_reg`` and hold no copy of its instances
+   * - R25
+     - A clamp referenced to VOUT sinks the whole harvest while VOUT is 0, so EN never
+       rises.
+     - high
+     - The clamp does not look at VOUT (see the clamp cell).
+     - ``clamp_ramp``: the store ramps from 0 to 2.1 V with VOUT at 0, VREF at 0 and 1.0 V
+   * - R26
+     - The start-up repair and the drawn LDO were planned in parallel on one cell.
+     - high
+     - The start-up limit was settled on the system bench before the LDO was drawn, and
+       is drawn with it.
+     - LVS of the drawn LDO; the system bench
+   * - R27
+     - Faults planted in the drawn LDO's schematic move nothing once its layout is
+       simulated; swapped fingers keep LVS matched.
+     - high
+     - The circuit fault is in the trim select (a schematic); the layout fault changes
+       connectivity in the layout script and is aimed at LVS; every probed inner net is
+       labelled.
+     - ``trimsel_msb_uninverted`` (``ladder_step``); the layout fault in
+       ``signoff/aloteg_ldo.toml``
+   * - R28
+     - Runs start in row order, so the cold start waited behind about 70 CPU minutes.
+     - medium
+     - The rail runs simulate only the mid and trimmed codes, as operating points from
+       the shared descent; the 32-code sweep is the ladder bench's; the two configurations
+       run side by side.
+     - the full CI run's wall time (doc/ci-time.md)
+   * - R29
+     - The LDO's own row ran at tt alone.
+     - medium
+     - The locked row lists tt, ss_cold and ff_hot.
+     - ``ldo_untrimmed`` in ``signoff/aloteg_ldo.toml``
 
 Start-up of the bias was checked once by hand: in a scratch copy with the start-up device
 (MK) removed, the start-up bench printed ``iref_err_pct = 99.977`` at vdd 2.0 V and tramp
