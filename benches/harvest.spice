@@ -13,14 +13,14 @@ cw_gate gate 0 30f
 cw_drn  drn  0 30f
 cw_st   vstore 0 60f
 
-.save v(gate) i(vamm)
+.save v(gate) v(vstore) i(vamm) v(xteg.emfp) i(v.xteg.vemf)
 .save @m.xdbl.xd2.msky130_fd_pr__nfet_g5v0d10v5[ibs]
 .save @m.xdbl.xd1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xdbl.xd1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 .save @m.xdbl.xb1.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xdbl.xb1.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 .save @m.xdbl.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xdbl.xb2.msky130_fd_pr__pfet_g5v0d10v5[ibd]
 
-* From rest: every node at 0 V and no inductor current. The maximum step keeps about
-* 70 points in a 170 kHz cycle.
+* From rest: every node at 0 V and no inductor current. The maximum step keeps over 100
+* points in a cycle near 105 kHz.
 .tran 20n 1.5m 0 80n uic
 
 .control
@@ -102,7 +102,17 @@ else
   meas tran ij avg id2f from=$&ta to=$&tb
   meas tran iw avg iwf from=$&ta to=$&tb
 
-  if ist <= 0 | ij < 0 | iw < 0
+  * power drawn from the EMF, and what stays in the store
+  let pemf = -v(xteg.emfp)*i(v.xteg.vemf)
+  let pst = v(vstore)*i(vamm)
+  let pin = -1
+  let pout = -1
+  let vst = -1
+  meas tran pin avg pemf from=$&ta to=$&tb
+  meas tran pout avg pst from=$&ta to=$&tb
+  meas tran vst avg v(vstore) from=$&ta to=$&tb
+
+  if ist <= 0 | ij < 0 | iw < 0 | pin <= 0 | pout <= 0 | vst <= 0
     echo "harvest: a window measure failed"
   else
     let t_build_us = ta*1e6
@@ -112,12 +122,16 @@ else
     let gate_pp_v = mean(window)
     let d2_junction_pct = 100*ij/(ist - iw)
     let d1_well_pct = 100*iw/(ist - iw)
+    let p_teg_uw = pin*1e6
+    let eff_pct = 100*(pout - iw*vst)/pin
     echo "t_build_us = $&t_build_us"
     echo "i_store_ua = $&i_store_ua"
     echo "f_khz = $&f_khz"
     echo "gate_pp_v = $&gate_pp_v"
     echo "d2_junction_pct = $&d2_junction_pct"
     echo "d1_well_pct = $&d1_well_pct"
+    echo "p_teg_uw = $&p_teg_uw"
+    echo "eff_pct = $&eff_pct"
   end
 end
 .endc

@@ -1,6 +1,7 @@
 surplus: 150 mV EMF into a free store held only by the clamp
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/aloteg.spice
+.include $ROOT/cells/aloteg_reg.spice
 .param emf=0.15
 
 * board
@@ -9,23 +10,7 @@ xst   vstore 0 board_store
 xout  vout 0 board_out
 xload vout 0 board_load
 xref  vref 0 board_vref
-
-* In use the tester is off: VDDT and VTEST float (1 Mohm stands for the idle pad), and
-* the host's fuse drivers hold FUSE0..4 low.
-rddt  vddt 0 1meg
-cddt  vddt 0 2p
-rtst  vtest 0 1meg
-ccmp  cmp 0 2p
-rf0 fuse0 0 1k
-rf1 fuse1 0 1k
-rf2 fuse2 0 1k
-rf3 fuse3 0 1k
-rf4 fuse4 0 1k
-rs0 sar0 0 1meg
-rs1 sar1 0 1meg
-rs2 sar2 0 1meg
-rs3 sar3 0 1meg
-rs4 sar4 0 1meg
+xuse  vddt vtest cmp sar0 sar1 sar2 sar3 sar4 fuse0 fuse1 fuse2 fuse3 fuse4 0 board_use
 
 xmac gate drn vstore vout vref vtest vddt cmp sar0 sar1 sar2 sar3 sar4
 + fuse0 fuse1 fuse2 fuse3 fuse4 0 aloteg
@@ -33,29 +18,88 @@ xmac gate drn vstore vout vref vtest vddt cmp sar0 sar1 sar2 sar3 sar4
 .save v(gate) v(vstore) v(vout)
 * Looser reltol and KLU for this long whole-macro run, as in the system bench
 .option reltol=1e-3 klu
-.tran 20n 8m 0 80n uic
+.tran 20n 12m 0 80n uic
 
 .control
 set num_threads=1
+
+* Run in 0.25 ms slices and stop once the run has settled: VOUT in regulation and flat,
+* the store at the clamp (its ripple under 50 mV, and its top and bottom within 2 mV of
+* the slice before), and GATE's peak no higher than in the slice before (within 2 mV).
+* The store reaches the clamp only after the LDO has charged VOUT, 6 to 9 ms at 150 mV,
+* and 12 ms is the limit. The store's own ripple at the clamp is 10 to 20 mV, one pump
+* cycle's charge on 22 nF.
+let tslice = 0.25e-3
+let tlimit = 12e-3
+let tnow = 1e-3
+stop when time > $&tnow
 run
-let gx = -100
-let gn = 100
-let sx = -100
-meas tran gx max v(gate)
-meas tran gn min v(gate)
-meas tran sx max v(vstore)
-if gx > -100 & gn < 100 & sx > -100
-  let gate_peak_v = gx
-  if -gn > gx
-    let gate_peak_v = -gn
+
+let settled = 0
+let prevtop = -100
+let prevbottom = -100
+let prevpeak = 100
+while settled = 0
+  let ta = tnow - tslice
+  let sx = -100
+  let sn = 100
+  let vhi = -100
+  let vlo = 100
+  let wx = -100
+  let wn = 100
+  meas tran sx max v(vstore) from=$&ta to=$&tnow
+  meas tran sn min v(vstore) from=$&ta to=$&tnow
+  meas tran vhi max v(vout) from=$&ta to=$&tnow
+  meas tran vlo min v(vout) from=$&ta to=$&tnow
+  meas tran wx max v(gate) from=$&ta to=$&tnow
+  meas tran wn min v(gate) from=$&ta to=$&tnow
+  let peak = wx
+  if -wn > wx
+    let peak = -wn
   end
-  let vstore_max_v = sx
-  echo "gate_peak_v = $&gate_peak_v"
-  echo "vstore_max_v = $&vstore_max_v"
-  let vend = v(vstore)[length(v(vstore))-1]
-  echo "vstore_end_v = $&vend"
+  let railok = (vlo gt 1.104)*(vhi lt 1.296)*(vhi - vlo lt 0.005)
+  let storeok = (sx - sn lt 0.05)*(abs(sx - prevtop) lt 0.002)*(abs(sn - prevbottom) lt 0.002)
+  let gateok = (peak lt prevpeak + 0.002)*(wx gt -100)*(sx gt -100)
+  if railok*storeok*gateok > 0
+    let settled = 1
+  else
+    if tnow >= tlimit - tslice/2
+      break
+    end
+    let prevtop = sx
+    let prevbottom = sn
+    let prevpeak = peak
+    let tnow = tnow + tslice
+    delete all
+    stop when time > $&tnow
+    resume
+  end
+end
+
+if settled = 0
+  echo "surplus: not settled by $&tlimit s"
 else
-  echo "surplus: a measure failed"
+  let gx = -100
+  let gn = 100
+  let sx = -100
+  meas tran gx max v(gate) from=0 to=$&tnow
+  meas tran gn min v(gate) from=0 to=$&tnow
+  meas tran sx max v(vstore) from=0 to=$&tnow
+  if gx > -100 & gn < 100 & sx > -100
+    let gate_peak_v = gx
+    if -gn > gx
+      let gate_peak_v = -gn
+    end
+    let vstore_max_v = sx
+    let t_settled_ms = tnow*1e3
+    echo "gate_peak_v = $&gate_peak_v"
+    echo "vstore_max_v = $&vstore_max_v"
+    echo "vstore_end_v = $&sn"
+    echo "gate_peak_end_v = $&peak"
+    echo "t_settled_ms = $&t_settled_ms"
+  else
+    echo "surplus: a measure failed"
+  end
 end
 .endc
 .end
