@@ -1,11 +1,11 @@
 * In-use store for the regulator benches: EN high after a charge, and the nodeset for it
 * The tester's supply feeds the store behind 10 ohm. A transient from rest (uic after a
 * reset) ramps it to vtop, above EN's rise at every corner, in 50 us, holds it there until
-* tsettle while the bias starts and the rail comes up, and brings it down to vset by tdown.
+* tsettle while the bias starts and the rail comes up, and brings it down to vset at 1 V/ms.
 * An operating point sits at vdc. An operating point at 3.3 V with a fixed nodeset failed
 * to converge at ss_cold and came up with EN low, so the nodeset is only trusted once
 * benches/instore.ngs has copied a descent's end state into the ns_ parameters.
-.param vtop=3.3 vset=2.5 tsettle=1m tdown=1.2m vdc={vset}
+.param vtop=3.3 vset=2.5 tsettle=1m tdown={tsettle+(vtop-vset)*1m} vdc={vset}
 Vsup sp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tdown} {vset})
 Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
@@ -24,4 +24,7 @@ xstore VSTORE VSS board_store
 .save v(xreg.xbias.su) v(xreg.xbias.et) v(xreg.xbias.st) v(xreg.xbias.bg) v(xreg.xbias.enb)
 .save v(xreg.xbias.n1) v(xreg.xbias.h) v(xreg.xbias.a) v(xreg.xbias.b) v(xreg.xldo.g)
 .save v(xreg.xldo.tail) v(xreg.xldo.d1) v(xreg.xldo.fb) v(xreg.xldo.ps)
+* The operating points start from a partial nodeset (the bias, EN and the LDO), and at a
+* 3.3 V store the default 100 iterations ran out before the trim select's latches settled.
+.option itl1=2000
 .csparam vtop_c={vtop}

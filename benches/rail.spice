@@ -2,7 +2,7 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/aloteg_reg.spice
 .include $ROOT/benches/instore.spice
-.param vdd=2.5 iload=0 vtest=1.8
+.param vdd=2.5
 
 xvref VREF VSS board_vref
 xout VOUT VSS board_out
@@ -49,7 +49,7 @@ xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
 xclp VSTORE VSS ib_clp VREF aloteg_clamp
 
 .save v(VDDT) v(CMP)
-.csparam vddc={vdd} vtestc={vtest} iloadc={iload}
+.csparam vddc={vdd} vtestc={vtest}
 .control
 set num_threads=1
 setplot const
@@ -64,34 +64,26 @@ let en_mid_v = 0
 let vout_trim_v = 0
 let en_trim_v = 0
 
-* Trim search at 27 C, store 2.5 V, 5 uA, VDDT at {vtest}, VTEST 1.2 V through 1 kohm.
-* The SAR's rule on the tap index n: try each bit MSB first, keep it while CMP is low
-* (VOUT below VTEST). Pins: SAR4 = NOT n[4], SAR3..0 = n[3..0]. Every trial is an
-* operating point from the state at the end of one descent to 2.5 V; the comparator is
-* static, so its output there is its decision.
-alterparam iload = 5e-6
-let vhold = 2.5
-source $ROOT/benches/instore.ngs
+* Trim search at 27 C, store 2.5 V, 5 uA, VDDT at {vtest}, VTEST 1.2 V through 1 kohm, in
+* one transient from rest (the store up to 3.3 V and down to 2.5 V by 1.8 ms). The SAR's
+* rule on the tap index n: try each bit MSB first, 0.8 ms a trial, keep it while CMP is
+* low (VOUT below VTEST). Pins: SAR4 = NOT n[4], SAR3..0 = n[3..0]; all low is the first
+* trial, n = 16. The run pauses at the end of each trial, the next trial's pins are
+* altered and it resumes. Operating points per trial were tried first and some converged
+* to non-physical states.
+alterparam vset = 2.5
 reset
 option temp=27
+alter @i.xload.iload[dc] = 5e-6
+let tnext = 2.6m
+stop when time > $&tnext
+tran 2u 6.6m 0 10u uic
 let bit = 4
 while bit >= 0
   let trial = ntrim + 2^bit
-  let p0 = vlev*(trial - 2*floor(trial/2))
-  let p1 = vlev*(floor(trial/2) - 2*floor(trial/4))
-  let p2 = vlev*(floor(trial/4) - 2*floor(trial/8))
-  let p3 = vlev*(floor(trial/8) - 2*floor(trial/16))
-  let p4 = vlev*(1 - floor(trial/16))
-  alter vs0 dc = $&p0
-  alter vs1 dc = $&p1
-  alter vs2 dc = $&p2
-  alter vs3 dc = $&p3
-  alter vs4 dc = $&p4
-  op
-  let const.lastc = v(CMP)
-  let const.laste = v(xreg.en)
-  destroy all
-  setplot const
+  let k = length(time) - 1
+  let const.lastc = v(CMP)[k]
+  let const.laste = v(xreg.en)[k]
   if laste < 0.8*2.5
     let en_low = 1
   end
@@ -104,7 +96,27 @@ while bit >= 0
     let ntrim = trial
   end
   let bit = bit - 1
+  if bit >= 0
+    let trial = ntrim + 2^bit
+    let p0 = vlev*(trial - 2*floor(trial/2))
+    let p1 = vlev*(floor(trial/2) - 2*floor(trial/4))
+    let p2 = vlev*(floor(trial/4) - 2*floor(trial/8))
+    let p3 = vlev*(floor(trial/8) - 2*floor(trial/16))
+    let p4 = vlev*(1 - floor(trial/16))
+    alter vs0 dc = $&p0
+    alter vs1 dc = $&p1
+    alter vs2 dc = $&p2
+    alter vs3 dc = $&p3
+    alter vs4 dc = $&p4
+    let tnext = tnext + 0.8m
+    delete all
+    stop when time > $&tnext
+    resume
+  end
 end
+delete all
+destroy all
+setplot const
 let trim_n = ntrim
 print trim_n
 let trim_cmp_valid = cmp_ok
@@ -113,18 +125,19 @@ if en_low > 0
 end
 print trim_cmp_valid
 
-* In use at the corner: its temperature, store {vdd} reached from above, load {iload},
-* the tester off (VDDT and the SAR pins at 0). The mid code, then the trimmed code on
-* FUSE0..4, each an operating point from the descent's end state.
-alterparam iload = $&iloadc
+* In use at the corner: its temperature, store {vdd} reached from above at 1 V/ms, load
+* {iload}, the tester off (VDDT and the SAR pins at 0). The mid code and the trimmed code
+* each in a transient from rest, so the rail comes up to its code from below (at no load
+* only the string's 150 nA would pull VOUT down to a lower code); VOUT is read 1 ms after
+* the store has arrived.
 alterparam vtest = 0
-let vhold = vddc
-source $ROOT/benches/instore.ngs
-let descent_ok = const.hold_ok
+alterparam vset = $&vddc
+let tend = 1m + (3.3 - vddc)*1m + 1m
 reset
-op
-let const.vout_mid_v = v(VOUT)
-let const.en_mid_v = v(xreg.en)
+tran 2u $&tend 0 10u uic
+let k = length(time) - 1
+let const.vout_mid_v = v(VOUT)[k]
+let const.en_mid_v = v(xreg.en)[k]
 destroy all
 setplot const
 let f0 = 1.2*(ntrim - 2*floor(ntrim/2))
@@ -132,14 +145,16 @@ let f1 = 1.2*(floor(ntrim/2) - 2*floor(ntrim/4))
 let f2 = 1.2*(floor(ntrim/4) - 2*floor(ntrim/8))
 let f3 = 1.2*(floor(ntrim/8) - 2*floor(ntrim/16))
 let f4 = 1.2*(1 - floor(ntrim/16))
+reset
 alter vf0 dc = $&f0
 alter vf1 dc = $&f1
 alter vf2 dc = $&f2
 alter vf3 dc = $&f3
 alter vf4 dc = $&f4
-op
-let const.vout_trim_v = v(VOUT)
-let const.en_trim_v = v(xreg.en)
+tran 2u $&tend 0 10u uic
+let k = length(time) - 1
+let const.vout_trim_v = v(VOUT)[k]
+let const.en_trim_v = v(xreg.en)[k]
 destroy all
 setplot const
 print vout_mid_v
@@ -147,9 +162,8 @@ print en_mid_v
 print vout_trim_v
 print en_trim_v
 
-* EN high after the descent and at both codes, and the mid code's rail within 8%, or no
-* figure
-let rail_ok = descent_ok
+* EN high at both codes and the mid code's rail within 8%, or no figure
+let rail_ok = 1
 if en_mid_v < 0.8*vddc
   let rail_ok = 0
 end

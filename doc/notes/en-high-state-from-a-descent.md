@@ -15,3 +15,17 @@ prints a figure. The stab run at ss_cold, 2.0 V, 10 uA takes about 4 s.
 
 Because the code trials of the rail and ladder benches are operating points from that
 state (the trim comparator is static), a rail run takes about 10 s instead of about 30 s.
+
+Operating points did not hold for every code, though. At tt with a 3.3 V store one code of
+the 32 came up in the bias's zero state from the descent's nodeset, and with more Newton
+iterations (itl1 2000) one trial of the trim search at ss_cold converged silently to a
+non-physical state (VOUT at -1.0 V, VDDT at 0 behind its 10 ohm). The ladder bench
+therefore sweeps the codes in one transient from rest (pulse sources count n upwards, one
+code every 0.25 ms), and the rail bench runs its trim search as one transient that pauses
+at the end of each 0.8 ms trial (`stop when`), alters the SAR pins and resumes; its mid
+and trimmed codes are each a short transient from rest, so the rail reaches its code from
+below. Only the stab and stablow benches, which need an operating point for their AC run,
+still use the copied nodeset.
+
+`alterparam` on a parameter that the deck, the board and the sign-off each define (iload)
+had no effect, so the rail bench sets the trim load with `alter @i.xload.iload[dc]`.
