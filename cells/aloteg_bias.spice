@@ -29,28 +29,32 @@ xmk   pb su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21
 xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * store detector
-* The store trips it at I R + Vsg(MPD) + Vgs(MNDET). I R is PTAT and a resistor ratio to
-* RB, so it offsets part of the fall of both thresholds with temperature and process.
-* While EN is high MPH shorts RH, which lowers the threshold by I RH: the hysteresis.
-* RH about 22 Mohm, the hysteresis (0.45 V at 20 nA)
-xrh   VSTORE h VSS sky130_fd_pr__res_high_po w=0.35 l=23500
-* RD about 17 Mohm, sized so that EN falls below 1.95 V at ss_cold
-xrd   h a VSS sky130_fd_pr__res_high_po w=0.35 l=18500
-* MPH shorts RH while EN is high (enb low)
-xmph  h enb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-* MPD PMOS diode in its own well, Vsg about 0.9 V at 20 nA
-xmpd  b b a a sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
-* MNS copy of MN1, the detector's 20 nA
+* MPD's diode and RD (plus RH while EN is low) run from the store into MNS, a copy of the
+* core. MPC mirrors the chain at 5/8 against MNC at half the core, so et goes high once
+* the chain carries 0.8 of the core current: at Vsg(MPD) + 0.8 I RD. That PTAT I R
+* offsets the PMOS's fall with temperature and its corner, which leaves EN's fall within
+* about 50 mV over the corners. No NMOS threshold enters it.
+* MPD 8 fingers of 2.5/4, MPC 5 of them
+xmpd  a a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=8 ad=10 as=10 pd=36 ps=36
+xmpc  et a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=4 nf=5 ad=6.25 as=6.25 pd=23 ps=23
+* RD about 68 Mohm sets the fall near 1.87 V
+xrd   a h VSS sky130_fd_pr__res_high_po w=0.35 l=73000
+* RH about 19 Mohm, the hysteresis, shorted by MNH while EN is high
+xrh   h b VSS sky130_fd_pr__res_high_po w=0.35 l=20000
+xmnh  h EN b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* MNS copy of MN1, limits the chain to the core current
 xmns  b nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-* MNDET trips near 0.5 V against MPU's 1 nA
-xmndet et b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-* MPU weak copy of the core (W/L 1/8 against 10/4, about 1 nA)
-xmpu  et pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-* CET 50 fF to the store, so et follows a fast ramp until the detector has settled
-xcet  VSTORE et sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* inverter et -> st (st high above the threshold); long PMOS limits the crossing current
-xmpi1 st et VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmni1 st et VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* MNC half of MN1
+xmnc  et nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 nf=1 ad=1.25 as=1.25 pd=6 ps=6
+* CET 50 fF holds et low against the chain's displacement current on a harvest-speed
+* ramp; a ramp of 10 us still trips it early (near 1.6 V)
+xcet  et VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* two inverters et -> eb -> st (st high above the threshold); long first PMOS limits the
+* crossing current while et moves slowly
+xmpi1 eb et VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmni1 eb et VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpi2 st eb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmni2 st eb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * bias-good
 * MPBG is a weak copy (about 0.4 nA) into CBG, so bg rises about 0.4 ms after the core
@@ -76,6 +80,7 @@ cwsu  su  VSS 3f
 cwh   h   VSS 5f
 cwa   a   VSS 3f
 cwb   b   VSS 3f
+cweb  eb  VSS 2f
 cwet  et  VSS 3f
 cwst  st  VSS 2f
 cwbg  bg  VSS 2f

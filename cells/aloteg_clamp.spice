@@ -1,33 +1,93 @@
-* aloteg_clamp: store shunt clamp, PMOS stack sensed against the bias current
+* aloteg_clamp: store shunt clamp, a third of the store against VREF through a translinear cube
 .subckt aloteg_clamp VSTORE VSS IB VREF
 
-* bias input
-* IB's NMOS diode and its 1:1 sink on the sense node. W/L 2/8 keeps 20 nA in weak
-* inversion, and L 8 gives the sink the output resistance the comparison needs.
-xmib IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=5 ps=5
-xmsk SN IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=5 ps=5
+* bias from IB
+* NMOS unit w=2 l=8 (one finger), 5 nA at the 20 nA IB; every ratio below is whole units
+xmib  IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps=16
+* tail 10 nA (2 units)
+xmt   tl IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=8 ps=8
+* excess sink on SN, 20 nA (4 units): the shunt stays off until the cube beats it
+xmx   SN IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps=16
+* cube reference, 5 nA (1 unit) into PR
+xmr   pr IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
 
-* sense stack
-* Three diode-connected PMOS, each in its own n-well tied to its source, so the knee
-* carries no body effect: about 3.1 V at tt where the stack's current meets the sink's.
-* W/L 40/1 keeps them in weak inversion at the 130 nA they carry at 250 uA of shunt, so
-* the knee stays sharp.
-xms1 S1 S1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=6 as=7 pd=43 ps=50
-xms2 S2 S2 S1     S1 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=6 as=7 pd=43 ps=50
-xms3 SN SN S2     S2 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=6 as=7 pd=43 ps=50
+* store divider
+* Three identical PMOS diodes, each in its own well, carry one current and so put tap at
+* exactly a third of the store at any current. W/L 0.42/20 keeps them under 1 nA at 2.0 V.
+xd3   d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd2   tap tap d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd1   VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* shunt mirror
-* Only the stack's excess over the sink reaches the diode XMD, and the shunt copies it
-* about 2000 times (250 uA at 3.4 V, where 500 times needed 3.64 V). XMD keeps SN at a
-* low impedance, so the store stays the loop's only slow pole: the phase margin is 85 to
-* 89 degrees from 1 to 250 uA at tt. A dead bias leaves the whole stack current in XMD,
-* which only lowers the knee, so the stack is its own backstop.
-xmd  SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xmsh VSTORE SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2000 l=1 nf=200 ad=290 as=300 pd=2060 ps=2160
+* input pair against VREF
+* MSW cuts the tail while VREF is 0, so without a reference only the backstop conducts.
+xmsw  tp VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
+* M2 is 72 units of M1, which puts the knee about nUt ln 72 above VREF on tap, 3.24 to
+* 3.26 V on the store over the corners. L 4 keeps DIBL out of that offset.
+xm1   n3 tap tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xm2   r2 VREF tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=4 nf=72 ad=36 as=36 pd=216 ps=216
+* M2's drain two diodes down, so it starves before M1's three and M1 can never take the
+* tail at a low store, and a VREF edge does not couple into the store through M2
+xr1   r1 r1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4 ad=2 as=2 pd=8 ps=8
+xr2   r2 r2 r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4 ad=2 as=2 pd=8 ps=8
 
-* wire loads
-cw_ib IB VSS 3f
-cw_sn SN VSS 20f
-cw_s1 S1 VSS 2f
-cw_s2 S2 VSS 2f
+* translinear cube
+* PMOS unit w=1 l=2, each in its own well. Q1 to Q3 carry M1's current I1, Q4 and Q5 the
+* reference Ir, so Q6 (22 units) carries 22 I1^3 / Ir^2. The cube undoes the divider's
+* third, and I1 is exponential in tap, so Q6 is exponential in the whole store.
+xq1   n1 n1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xq2   n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xq3   n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xq4   e4 n3 m1 m1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xq5   e5 m1 m2 m2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xq6   SN m2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=22 ad=11 as=11 pd=66 ps=66
+* Ir 0.5 nA: PMOS unit w=1 l=4, PR 10 units against one unit each for J1 and J2
+xpr   pr pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=10 ad=5 as=5 pd=30 ps=30
+xj1   m1 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xj2   m2 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* Q4 and Q5 sink through IB copies. Without IB they stop pulling m1 and m2 down, which
+* would otherwise leave Q6 on with a dead bias.
+xe4   e4 IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
+xe5   e5 IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
+* 18 fF each to the store, so m1 and m2 follow a store ramp before the bias starts
+xcm1  m1 VSTORE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcm2  m2 VSTORE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* shunt
+* MSH is 700 MD's (W/L 700 at L 0.5): 0.36 uA into MD is 250 uA. The shunt's gate
+* stays small, so SN's pole is far above the store loop's crossover even at 1 uA.
+xmd   SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.25 as=0.25 pd=2 ps=2
+xmsh  VSTORE SN ss VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=0.5 nf=35 ad=175 as=175 pd=420 ps=420
+* RS about 230 ohm halves the loop gain at 250 uA, for 60 deg of margin there, and costs
+* 0.1 V of clamp voltage at 250 uA; at 1 uA it does nothing
+xrs   ss VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4
+
+* backstop
+* Four PMOS diodes into SN, for a store with no VREF. They must beat the 20 nA excess
+* sink, so the clamp takes 1 uA from about 3.7 V (ff_hot) to 4.7 V (ss_cold).
+xb1   b1 b1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xb2   b2 b2 b1 b1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xb3   b3 b3 b2 b2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xb4   SN SN b3 b3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* wire loads, about 0.1 fF/um
+cw_ib  IB  VSS 3f
+cw_tl  tl  VSS 2f
+cw_tp  tp  VSS 3f
+cw_tap tap VSS 3f
+cw_d2  d2  VSS 2f
+cw_r1  r1  VSS 2f
+cw_r2  r2  VSS 3f
+cw_n1  n1  VSS 2f
+cw_n2  n2  VSS 2f
+cw_n3  n3  VSS 3f
+cw_m1  m1  VSS 2f
+cw_m2  m2  VSS 3f
+cw_e4  e4  VSS 2f
+cw_e5  e5  VSS 2f
+cw_pr  pr  VSS 3f
+cw_sn  SN  VSS 20f
+cw_ss  ss  VSS 20f
+cw_b1  b1  VSS 2f
+cw_b2  b2  VSS 2f
+cw_b3  b3  VSS 2f
 .ends aloteg_clamp
