@@ -11,18 +11,20 @@ Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
 
 * EN-high state
-.param ns_pb={vtop-0.92} ns_nb=0.67 ns_rs=0.085 ns_su=0 ns_et=0 ns_st={vtop} ns_bg={vtop}
-+ ns_enb=0 ns_n1=0 ns_en={vtop} ns_h={vtop} ns_a={vtop-0.4} ns_b={vtop-1.25} ns_vout=1.2
+.param ns_pb={vtop-0.92} ns_nb=0.67 ns_rs=0.085 ns_su=0 ns_et={vtop-0.05} ns_st={vtop} ns_bg={vtop}
++ ns_enb=0 ns_n1=0 ns_en={vtop} ns_h=0.27 ns_a={vtop-0.88} ns_b=0.27 ns_eb=0 ns_vout=1.2
 + ns_g={vtop-1.0} ns_tail=0.3 ns_d1={vtop-0.9} ns_fb=1.0 ns_ps={vtop}
 .nodeset v(xreg.xbias.pb)={ns_pb} v(xreg.xbias.nb)={ns_nb} v(xreg.xbias.rs)={ns_rs}
 + v(xreg.xbias.su)={ns_su} v(xreg.xbias.et)={ns_et} v(xreg.xbias.st)={ns_st}
 + v(xreg.xbias.bg)={ns_bg} v(xreg.xbias.enb)={ns_enb} v(xreg.xbias.n1)={ns_n1}
 + v(xreg.en)={ns_en} v(xreg.xbias.h)={ns_h} v(xreg.xbias.a)={ns_a} v(xreg.xbias.b)={ns_b}
++ v(xreg.xbias.eb)={ns_eb}
 + v(VOUT)={ns_vout} v(xreg.xldo.g)={ns_g} v(xreg.xldo.tail)={ns_tail}
 + v(xreg.xldo.d1)={ns_d1} v(xreg.xldo.fb)={ns_fb} v(xreg.xldo.ps)={ns_ps}
 .save v(VSTORE) v(VOUT) v(xreg.en) v(xreg.xbias.pb) v(xreg.xbias.nb) v(xreg.xbias.rs)
 .save v(xreg.xbias.su) v(xreg.xbias.et) v(xreg.xbias.st) v(xreg.xbias.bg) v(xreg.xbias.enb)
-.save v(xreg.xbias.n1) v(xreg.xbias.h) v(xreg.xbias.a) v(xreg.xbias.b) v(xreg.xldo.g)
+.save v(xreg.xbias.n1) v(xreg.xbias.h) v(xreg.xbias.a) v(xreg.xbias.b) v(xreg.xbias.eb)
+.save v(xreg.xldo.g)
 .save v(xreg.xldo.tail) v(xreg.xldo.d1) v(xreg.xldo.fb) v(xreg.xldo.ps)
 * The operating points start from a partial nodeset (the bias, EN and the LDO), and at a
 * 3.3 V store the default 100 iterations ran out before the trim select's latches settled.

@@ -44,9 +44,11 @@ destroy all
 setplot const
 
 * 40 mV above the fall (a descent lags the DC threshold by about 20 mV), from the end
-* state of a second descent that stops there
+* state of a second descent that stops there. It runs at the first one's 0.1 V/ms: at
+* 1 V/ms the detector chain's displacement current let EN fall above 1.904 V at ss_cold.
 if fall_found > 0
   let vhold = vfall + 0.04
+  set slow_descent
   source $ROOT/benches/instore.ngs
   reset
   op
