@@ -19,7 +19,7 @@ build/rtl/aloteg_trim_sar: benches/trim_cosim.sv rtl/aloteg_trim_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/trim_cosim.sv rtl/aloteg_trim_sar.sv
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05 --at store0=0
 
 test: unit signoff pending
