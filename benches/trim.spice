@@ -2,13 +2,13 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/aloteg_reg.spice
 .param vdd=2.5 vtest=1.8
-* The store comes down to {vdd} from vtop, above EN's rise at every corner, so EN is high
-* at the ss_cold store of 2.0 V as it is after a charge in use.
+* The store comes down to {vdd} from vtop, above EN's rise at every corner, at 1 V/ms, so
+* EN is high at the ss_cold store of 2.0 V as it is after a charge in use.
 .param vtop=3.0
-.param tstart=2m tstop=13.6m
+.param tstart=2.5m tstop=18.6m
 
 * tester: store, VDDT, VTEST, clock, 5 uA on the rail
-Vsup sp VSS dc {vtop} pwl(0 0 1u {vtop} 1m {vtop} 1.2m {vdd})
+Vsup sp VSS dc {vtop} pwl(0 0 1u {vtop} 1m {vtop} {1m+(vtop-vdd)*1m} {vdd})
 Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
 xtest VDDT VTEST VSS board_tester
@@ -71,7 +71,7 @@ Cdone DONE VSS 50f
 Csweep SWEEP VSS 50f
 
 * the tester's sweep timing in clock cycles (trim_cosim's HOLD and FIRST) and the period
-.param hold=4 first=64 tclk=30.518u
+.param hold=8 first=64 tclk=30.518u
 
 .save v(VOUT) v(VSTORE) v(VDDT) v(CMP) v(DONE) v(xreg.en) v(CLK) v(RSTN) v(START)
 + v(SWEEP) v(SAR0) v(SAR1) v(SAR2) v(SAR3) v(SAR4)

@@ -8,7 +8,7 @@
 
 module trim_cosim #(
     parameter int SETTLE = 32,
-    parameter int HOLD   = 4,
+    parameter int HOLD   = 8,
     parameter int FIRST  = 64
 ) (
     input  logic [3:0] din,
