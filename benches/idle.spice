@@ -13,12 +13,12 @@ xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 VSS b
 VSS VSS 0 0
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
 + FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
-Vclp cp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tdown} {vset})
+Vclp cp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tmid} {vknee} {tdown} {vset})
 Rclp cp cstore 10
 xclp cstore VSS ib_clp VREF aloteg_clamp
 
 * the whole macro with the TEG at 0 V (no harvest): the store's standing drain
-Vmac mp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tdown} {vset})
+Vmac mp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tmid} {vknee} {tdown} {vset})
 Rmac mp mstore 10
 xmst mstore VSS board_store
 xmteg mgate mdrn VSS board_teg
@@ -33,21 +33,24 @@ xmac mgate mdrn mstore mout mref mvtest mvddt mcmp ms0 ms1 ms2 ms3 ms4
 .control
 set num_threads=1
 
-* from rest to 3.3 V and down to {vdd} by 1.2 ms; the figures are means over 4 to 6 ms,
-* once the start has settled
+* from rest to 3.3 V and down to {vdd}; the figures are means over the 2 ms that start
+* 2 ms after the store has arrived, once the start has settled
 alterparam vset = $&vddc
 reset
-tran 2u 6m 0 10u uic
+let tfrom = tdown_c + 2m
+let tend = tdown_c + 4m
+let tlast = tend - 10u
+tran 2u $&tend 0 10u uic
 let isup = -i(Vsup)
 let imac = -i(Vmac)
-meas tran iq_a avg isup from=4m to=6m
-meas tran istore_a avg imac from=4m to=6m
-meas tran vout_start find v(VOUT) at=4m
-meas tran vout_end find v(VOUT) at=5.99m
-meas tran en_end find v(xreg.en) at=5.99m
-meas tran nb_end find v(xreg.xbias.nb) at=5.99m
-meas tran mvout_end find v(mout) at=5.99m
-meas tran men_end find v(xmac.xreg.en) at=5.99m
+meas tran iq_a avg isup from=$&tfrom to=$&tend
+meas tran istore_a avg imac from=$&tfrom to=$&tend
+meas tran vout_start find v(VOUT) at=$&tfrom
+meas tran vout_end find v(VOUT) at=$&tlast
+meas tran en_end find v(xreg.en) at=$&tlast
+meas tran nb_end find v(xreg.xbias.nb) at=$&tlast
+meas tran mvout_end find v(mout) at=$&tlast
+meas tran men_end find v(xmac.xreg.en) at=$&tlast
 let vout_v = vout_end
 let en_v = en_end
 let nb_v = nb_end

@@ -1,12 +1,17 @@
 * In-use store for the regulator benches: EN high after a charge, and the nodeset for it
 * The tester's supply feeds the store behind 10 ohm. A transient from rest (uic after a
 * reset) ramps it to vtop, above EN's rise at every corner, in 50 us, holds it there until
-* tsettle while the bias starts and the rail comes up, and brings it down to vset at 1 V/ms.
+* tsettle while the bias starts and the rail comes up, and brings it down at 1 V/ms to
+* vslow above vset and from there at 0.1 V/ms to vset, which it reaches at tdown. The slow
+* part matters: at 1 V/ms the detector chain's displacement current let EN fall about
+* 0.1 V early, and some mismatch samples lost EN at a 2.0 V store.
 * An operating point sits at vdc. An operating point at 3.3 V with a fixed nodeset failed
 * to converge at ss_cold and came up with EN low, so the nodeset is only trusted once
 * benches/instore.ngs has copied a descent's end state into the ns_ parameters.
-.param vtop=3.3 vset=2.5 tsettle=1m tdown={tsettle+(vtop-vset)*1m} vdc={vset}
-Vsup sp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tdown} {vset})
+.param vtop=3.3 vset=2.5 vslow=0.5 tsettle=1m vdc={vset}
+.param vknee={min(vtop,vset+vslow)} tmid={tsettle+(vtop-vknee)*1m+1u}
+.param tdown={tmid+(vknee-vset)*10m+1u}
+Vsup sp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tmid} {vknee} {tdown} {vset})
 Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
 
@@ -29,4 +34,4 @@ xstore VSTORE VSS board_store
 * The operating points start from a partial nodeset (the bias, EN and the LDO), and at a
 * 3.3 V store the default 100 iterations ran out before the trim select's latches settled.
 .option itl1=2000
-.csparam vtop_c={vtop}
+.csparam vtop_c={vtop} tdown_c={tdown}

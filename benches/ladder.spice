@@ -14,7 +14,8 @@ VSS VSS 0 0
 * off, so VDDT and the SAR's outputs sit at 0. From t0 the fuse drivers count the tap
 * index n from 0 to 31, one code every tslot with 1 us edges (FUSE4 = NOT n[4]), upwards
 * so that VOUT rises at every step; only the string's 150 nA would pull it down.
-.param t0=3m tslot=0.25m
+.param t0={tdown+0.5m} tslot=0.25m
+.csparam t0_c={t0}
 Vf0 fd0 VSS dc 0 pulse(0 1.2 {t0+tslot} 1u 1u {tslot-1u} {2*tslot})
 Vf1 fd1 VSS dc 0 pulse(0 1.2 {t0+2*tslot} 1u 1u {2*tslot-1u} {4*tslot})
 Vf2 fd2 VSS dc 0 pulse(0 1.2 {t0+4*tslot} 1u 1u {4*tslot-1u} {8*tslot})
@@ -58,17 +59,18 @@ setplot const
 let vout_code = vector(32)
 let en_code = vector(32)
 
-* One transient from rest: the store up to 3.3 V and down to {vdd} at 1 V/ms (EN high as
-* after a charge), then the 32 codes from 3 ms, each read 5 us before the end of its slot.
+* One transient from rest: the store up to 3.3 V and down to {vdd} (EN high as after a
+* charge), then the 32 codes from t0, each read 5 us before the end of its slot.
 * Operating points per code were tried first, and one code at tt, 3.3 V came up in the
 * bias's zero state.
 alterparam vtest = 0
 alterparam vset = $&vddc
 reset
-tran 2u 11m 0 10u uic
+let tend = t0_c + 8.1m
+tran 2u $&tend 0 10u uic
 let n = 0
 while n < 32
-  let tread = 3m + 0.25m*(n + 1) - 5u
+  let tread = t0_c + 0.25m*(n + 1) - 5u
   meas tran vout_n find v(VOUT) at=$&tread
   meas tran en_n find v(xreg.en) at=$&tread
   let const.vout_code[n] = vout_n

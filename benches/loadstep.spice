@@ -4,9 +4,11 @@
 .include $ROOT/benches/instore.spice
 .param vdd=3.3 iload=0
 
-* the step: a bench current sink with 1 us edges at 3 ms
+* the step: a bench current sink with 1 us edges, 1.5 ms after the store has arrived
+.param tstep={tdown+1.5m}
+.csparam tstep_c={tstep}
 xload VOUT VSS board_load
-Istep VOUT VSS dc 0 pwl(0 0 3m 0 3.001m 10u)
+Istep VOUT VSS dc 0 pwl(0 0 {tstep} 0 {tstep+1u} 10u)
 xvref VREF VSS board_vref
 xout VOUT VSS board_out
 xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 VSS board_use
@@ -20,15 +22,18 @@ xclp VSTORE VSS ib_clp VREF aloteg_clamp
 .control
 set num_threads=1
 
-* from rest to 3.3 V, down to {vdd} by 1.2 ms, so EN is high as after a charge
+* from rest to 3.3 V and down to {vdd}, so EN is high as after a charge
 alterparam vset = $&vddc
 reset
-tran 1u 5m 0 5u uic
-meas tran vpre avg v(VOUT) from=2.8m to=3m
-meas tran vmin min v(VOUT) from=3m to=5m
-meas tran vpost find v(VOUT) at=4.99m
-meas tran en_pre find v(xreg.en) at=3m
-meas tran vst_pre find v(VSTORE) at=3m
+let tpre = tstep_c - 0.2m
+let tend = tstep_c + 2m
+let tlast = tend - 10u
+tran 1u $&tend 0 5u uic
+meas tran vpre avg v(VOUT) from=$&tpre to=$&tstep_c
+meas tran vmin min v(VOUT) from=$&tstep_c to=$&tend
+meas tran vpost find v(VOUT) at=$&tlast
+meas tran en_pre find v(xreg.en) at=$&tstep_c
+meas tran vst_pre find v(VSTORE) at=$&tstep_c
 let vout_pre_v = vpre
 let vout_post_v = vpost
 let en_v = en_pre

@@ -65,19 +65,22 @@ let vout_trim_v = 0
 let en_trim_v = 0
 
 * Trim search at 27 C, store 2.5 V, 5 uA, VDDT at {vtest}, VTEST 1.2 V through 1 kohm, in
-* one transient from rest (the store up to 3.3 V and down to 2.5 V by 1.8 ms). The SAR's
+* one transient from rest (the store up to 3.3 V and down to 2.5 V at 1 V/ms, which is
+* above EN's rise, so the slow part of the descent is left out). The SAR's
 * rule on the tap index n: try each bit MSB first, 0.8 ms a trial, keep it while CMP is
 * low (VOUT below VTEST). Pins: SAR4 = NOT n[4], SAR3..0 = n[3..0]; all low is the first
 * trial, n = 16. The run pauses at the end of each trial, the next trial's pins are
 * altered and it resumes. Operating points per trial were tried first and some converged
 * to non-physical states.
 alterparam vset = 2.5
+alterparam vslow = 0
 reset
 option temp=27
 alter @i.xload.iload[dc] = 5e-6
-let tnext = 2.6m
+let tnext = tdown_c + 0.8m
+let tend = tnext + 4.1m
 stop when time > $&tnext
-tran 2u 6.6m 0 10u uic
+tran 2u $&tend 0 10u uic
 let bit = 4
 while bit >= 0
   let trial = ntrim + 2^bit
@@ -125,15 +128,16 @@ if en_low > 0
 end
 print trim_cmp_valid
 
-* In use at the corner: its temperature, store {vdd} reached from above at 1 V/ms, load
+* In use at the corner: its temperature, store {vdd} reached from above, load
 * {iload}, the tester off (VDDT and the SAR pins at 0). The mid code and the trimmed code
 * each in a transient from rest, so the rail comes up to its code from below (at no load
 * only the string's 150 nA would pull VOUT down to a lower code); VOUT is read 1 ms after
 * the store has arrived.
 alterparam vtest = 0
 alterparam vset = $&vddc
-let tend = 1m + (3.3 - vddc)*1m + 1m
+alterparam vslow = 0.5
 reset
+let tend = tdown_c + 1m
 tran 2u $&tend 0 10u uic
 let k = length(time) - 1
 let const.vout_mid_v = v(VOUT)[k]
@@ -146,6 +150,7 @@ let f2 = 1.2*(floor(ntrim/4) - 2*floor(ntrim/8))
 let f3 = 1.2*(floor(ntrim/8) - 2*floor(ntrim/16))
 let f4 = 1.2*(1 - floor(ntrim/16))
 reset
+let tend = tdown_c + 1m
 alter vf0 dc = $&f0
 alter vf1 dc = $&f1
 alter vf2 dc = $&f2

@@ -23,14 +23,14 @@ let fall_found = 0
 let vfall = 0
 let state_ok = 0
 
-* EN's fall at this corner: from rest to 3.3 V, then down to 1.5 V at 0.1 V/ms
+* EN's fall at this corner: from rest to 3.3 V, then down to 1.5 V, at 0.1 V/ms below 2.0 V
 alterparam vset = 1.5
-alterparam tdown = 19m
 reset
-tran 5u 19m 0 20u uic
+let tend = tdown_c + 0.2m
+tran 5u $&tend 0 20u uic
 let ovr = v(xreg.en) - 0.5*v(VSTORE)
 meas tran en_start find v(xreg.en) at=1m
-meas tran ovr_min min ovr from=1m to=19m
+meas tran ovr_min min ovr from=1m to=$&tend
 if en_start > 1.65
   if ovr_min < 0
     meas tran en_fall find v(VSTORE) when ovr=0 fall=1 td=1m
@@ -44,11 +44,9 @@ destroy all
 setplot const
 
 * 40 mV above the fall (a descent lags the DC threshold by about 20 mV), from the end
-* state of a second descent that stops there. It runs at the first one's 0.1 V/ms: at
-* 1 V/ms the detector chain's displacement current let EN fall above 1.904 V at ss_cold.
+* state of a second descent that stops there
 if fall_found > 0
   let vhold = vfall + 0.04
-  set slow_descent
   source $ROOT/benches/instore.ngs
   reset
   op

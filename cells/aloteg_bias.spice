@@ -2,20 +2,23 @@
 .subckt aloteg_bias VSTORE VSS IB_LDO IB_CMP IB_CLP EN
 
 * core
-* MN1 unit NMOS diode, weak inversion at 20 nA; L 4 for output resistance
-xmn1  nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+* Every device that sets EN's threshold is large (W/L as before, L 20): the threshold holds
+* n Ut ln 8 times RD/RB times 0.8, so the core's mismatch reaches it amplified about 12
+* times, and at L 4 the ten fixed-seed samples spread EN's fall from 1.55 to 2.01 V.
+* MN1 unit NMOS diode, weak inversion at 20 nA, 500 um2
+xmn1  nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 nf=1 ad=12.5 as=12.5 pd=51 ps=51
 * MN2 8x the unit: n Ut ln 8 across RB
-xmn2  pb nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 ad=20 as=20 pd=81 ps=81
+xmn2  pb nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=20 nf=2 ad=50 as=100 pd=202 ps=404
 * RB about 4.4 Mohm sets 20 nA a branch at tt
 xrb   rs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4700
 * PMOS mirror, Vsg near 0.9 V at 20 nA leaves headroom at a 1.8 V store
-xmp3  pb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
-xmp4  nb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+xmp3  pb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
+xmp4  nb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
 
 * outputs, 1:1 copies of MP3 (20 nA each)
-xmp5  IB_LDO pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
-xmp6  IB_CMP pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
-xmp7  IB_CLP pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=5 as=5 pd=21 ps=21
+xmp5  IB_LDO pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
+xmp6  IB_CMP pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
+xmp7  IB_CLP pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
 
 * start-up
 * The kick draws no standing current: CSU lifts su on every store rise, MK then pulls pb
@@ -26,7 +29,7 @@ xcsu  VSTORE su sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * MK only has to beat 20 nA
 xmk   pb su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 * MNSU 1/5 of MN1, about 4 nA once the core runs
-xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 
 * store detector
 * MPD's diode and RD (plus RH while EN is low) run from the store into MNS, a copy of the
@@ -34,21 +37,22 @@ xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3
 * the chain carries 0.8 of the core current: at Vsg(MPD) + 0.8 I RD. That PTAT I R
 * offsets the PMOS's fall with temperature and its corner, which leaves EN's fall within
 * about 50 mV over the corners. No NMOS threshold enters it.
-* MPD 8 fingers of 2.5/4, MPC 5 of them
-xmpd  a a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=8 ad=10 as=10 pd=36 ps=36
-xmpc  et a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=12.5 l=4 nf=5 ad=6.25 as=6.25 pd=23 ps=23
+* MPD 100/20, MPC 5/8 of it
+xmpd  a a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=1 ad=50 as=50 pd=201 ps=201
+xmpc  et a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=62.5 l=20 nf=1 ad=31.25 as=31.25 pd=126 ps=126
 * RD about 68 Mohm sets the fall near 1.87 V
 xrd   a h VSS sky130_fd_pr__res_high_po w=0.35 l=73000
 * RH about 19 Mohm, the hysteresis, shorted by MNH while EN is high
 xrh   h b VSS sky130_fd_pr__res_high_po w=0.35 l=20000
 xmnh  h EN b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * MNS copy of MN1, limits the chain to the core current
-xmns  b nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+xmns  b nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 nf=1 ad=12.5 as=12.5 pd=51 ps=51
 * MNC half of MN1
-xmnc  et nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 nf=1 ad=1.25 as=1.25 pd=6 ps=6
-* CET 50 fF holds et low against the chain's displacement current on a harvest-speed
-* ramp; a ramp of 10 us still trips it early (near 1.6 V)
-xcet  et VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmnc  et nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=20 nf=1 ad=6.25 as=6.25 pd=26 ps=26
+* CET 200 fF holds et low against the chain's displacement current on a harvest-speed
+* ramp, and through the kick at a 1 V store, where the inverters are below their supply
+* range at ss_cold (50 fF let EN pulse high there); a ramp of 10 us still trips it early
+xcet  et VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * two inverters et -> eb -> st (st high above the threshold); long first PMOS limits the
 * crossing current while et moves slowly
 xmpi1 eb et VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
