@@ -8,15 +8,18 @@ corners="ss_hot ff_cold ff_hot_low ss_rclow ff_rchigh"
 benches="harvest clamp startup loadstep stab ladder rail"
 jobs=${JOBS:-$(nproc)}
 out=build/crossings
-rm -rf "$out"; mkdir -p "$out"
 
-# one signoff sim a corner and bench, all at once; rail without mismatch
-for corner in $corners; do
-  for bench in $benches; do
-    extra=""; [ "$bench" = rail ] && extra="--samples 0"
-    echo "signoff sim $config $bench --corner $corner $extra --out $out/$corner-$bench > $out/$corner-$bench.log 2>&1"
-  done
-done | xargs -P "$jobs" -I{} bash -c {}
+# one signoff sim a corner and bench, all at once; rail without mismatch. With --doc only
+# the report is written again from the last runs.
+if [ "${1:-}" != "--doc" ]; then
+  rm -rf "$out"; mkdir -p "$out"
+  for corner in $corners; do
+    for bench in $benches; do
+      extra=""; [ "$bench" = rail ] && extra="--samples 0"
+      echo "signoff sim $config $bench --corner $corner $extra --out $out/$corner-$bench > $out/$corner-$bench.log 2>&1"
+    done
+  done | xargs -P "$jobs" -I{} bash -c {}
+fi
 
 doc=doc/crossings.md
 {
@@ -29,6 +32,8 @@ doc=doc/crossings.md
   echo "that \`signoff sim\` wrote for each run, followed by every figure the bench printed;"
   echo "'not measured' means the bench printed no figure. The rail rows list only the sign-off's"
   echo "three corners, so their table is empty here and the rail figures are in the printed lines."
+  echo "What missed here, and what was done about it, is in doc/notes/crossings.md; every miss"
+  echo "stands in signoff/pending under aloteg_crossings."
   echo
   echo "| corner | process | temperature | store | resistors and capacitors |"
   echo "|---|---|---|---|---|"

@@ -134,16 +134,19 @@ in ``signoff/pending`` with its figure.
      - The clamp's knee is three PMOS Vsg plus the shunt's Vgs: 2.08 V at 1 uA at ff_hot,
        3.71 V at 250 uA at ss_cold, so the store never reaches 3.3 V when fast and hot.
      - high
-     - The knee is referenced to a quantity that holds over process and temperature
-       (see the clamp cell's comments); a plain stack stays as the backstop.
+     - A third of the store (three identical PMOS diodes in own wells) is compared with
+       VREF, and a translinear cube makes the shunt current exponential in the store:
+       knee 3.24 to 3.26 V over the corners. A PMOS stack stays as the backstop.
      - clamp bench at every corner (``clamp_knee``, ``clamp_250ua``, ``clamp_leak_2v``,
        ``clamp_phase_margin``)
    * - R18
      - EN fell at 1.55 V at ff_hot, where the tap tree's switches have 0.55 V of drive,
        and the low-store stability row looked at ss_cold only.
      - medium
-     - EN's fall is held between 1.8 and 1.95 V; the low-store bench runs at every
-       corner, 40 mV above that corner's own fall.
+     - The detector trips at one PMOS Vsg plus a PTAT I R (its core and comparison drawn
+       at L 20, so that EN's fall holds under mismatch); EN's fall is held between 1.8
+       and 1.95 V, and the low-store bench runs at every corner, 40 mV above that
+       corner's own fall.
      - ``en_fall`` (min and max), ``phase_margin_low_store`` at every corner
    * - R19
      - The stab bench's fixed nodeset came up with EN low at ss_cold and a 2.0 V store,
@@ -159,7 +162,8 @@ in ``signoff/pending`` with its figure.
        bursts; VOUT reached 1.290 V and was still 4.7 % high 10 ms later, since only the
        string's 150 nA pulls it down.
      - high
-     - A start-up current limit on the pass device (see the LDO cell).
+     - 20 kohm of string segments degenerate the pass device's source, so a burst draws
+       about 36 uA and EN follows the store down; VOUT peaks at 1.2075 V at tt.
      - ``coldstart_vout_peak`` (1.23 V) and ``coldstart_settle`` (2 % 5 ms after VOUT
        first passes 1.14 V) at tt; ``make coldstarts`` at ss_cold and ff_hot
        (doc/coldstart-corners.md)
@@ -190,7 +194,8 @@ in ``signoff/pending`` with its figure.
      - A clamp referenced to VOUT sinks the whole harvest while VOUT is 0, so EN never
        rises.
      - high
-     - The clamp does not look at VOUT (see the clamp cell).
+     - The clamp compares the store with VREF and never looks at VOUT; while VREF is 0 a
+       device gated by VREF cuts its pair off and only the backstop can conduct.
      - ``clamp_ramp``: the store ramps from 0 to 2.1 V with VOUT at 0, VREF at 0 and 1.0 V
    * - R26
      - The start-up repair and the drawn LDO were planned in parallel on one cell.

@@ -24,50 +24,70 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
 
 ## Results
 
-Every figure below comes from the transistor schematics (no layout is drawn yet) at the
-typical corner (tt: 27 C, store 2.5 V unless the row sets it), from `signoff sim
-signoff/aloteg.toml BENCH --corner tt` runs of the benches named. Nothing here is
-signed off: the last full `signoff run` on a clean clone ended SIGNOFF OPEN, and every
-open item, the other corners' misses among them, is listed in `signoff/pending`.
+The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
+1f88e65 (`signoff run` on both configurations). Every analog block is simulated at
+transistor level: the LDO core from the netlist extracted from its drawn layout, every other
+block from its schematic with estimated wire loads. Each cell gives the worst figure at that
+corner (tt: 27 C; ss_cold: 0 C, res and cap high; ff_hot: 70 C, res and cap low), over the
+conditions in the last column and, where a row has mismatch, over 10 fixed-seed samples.
+Nothing here is signed off: that run ended SIGNOFF OPEN for `signoff/aloteg.toml` (every
+open item is listed in `signoff/pending`: the real-number model, the SAR's own bench and
+OpenROAD flow, two planted faults and the datasheet, which are not built yet) and SIGNOFF
+PASS for `signoff/aloteg_ldo.toml`.
 
-| row | limit | tt figure | bench, condition |
-|---|---|---|---|
-| whole-circuit cold start, 50 mV | at most 20 ms | 11.0 ms | system, from rest, VDDT 0, fuses low |
-| VOUT peak in the cold start | at most 1.296 V | 1.290 V | system, from rest |
-| VOUT error, store starting at 3.0 V | at most 8 % | 0.38 % | system, store0 3.0 V |
-| oscillation build-up, 50 / 40 mV | at most 200 us | 82.8 / 59.7 us | harvest, store held at 2.0 V |
-| store current, 50 mV | at least 8 uA | 8.27 uA | harvest, store held at 2.0 V |
-| store current, 40 mV | at least 3 uA | 5.21 uA | harvest, store held at 2.0 V |
-| D2 junction share, D1 well share | at most 1 % | 0.006 %, 1e-6 % | harvest |
-| rail untrimmed, 2 mismatch samples | at most 8 % | 1.56 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
-| rail trimmed, 2 mismatch samples | at most 2 % | 0.76 % | rail, code found at 27 C, held on FUSE0..4 |
-| largest ladder step | at most 0.8 % | 0.72 % | rail, 5 uA |
-| ladder span below / above | at least 8 % | 8.74 / 9.88 % | rail, 5 uA |
-| load step droop, 10 uA in 1 us | at most 40 mV | 6.74 mV | loadstep, 2.0 and 3.3 V |
-| LDO phase margin | at least 50 deg | 66.6 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
-| idle current | at most 1 uA | 0.419 uA | idle, 3.3 V, no load |
-| bias start-up error | at most 5 % | 0.00014 % | startup, ramps of 10 us and 10 ms |
-| EN rise / fall | above 2.02 V / below 1.95 V | 2.259 / 1.759 V | startup, 10 ms ramp |
-| trim code error | at most 1 code | 0 | trim, SAR in Icarus through d_cosim |
-| clamp at 250 uA / leakage at 2.0 V | at most 3.6 V / 30 nA | 3.346 V / 2.2 nA | clamp |
-| clamp phase margin, 1 to 250 uA | at least 50 deg | 85.1 deg | clamp |
-| GATE peak / free store, 150 mV | at most 5.0 V / 3.6 V | 4.76 / 3.04 V | surplus |
+| row | limit | tt | ss_cold | ff_hot | bench, condition |
+|---|---|---|---|---|---|
+| oscillation build-up, 50 / 40 mV | at most 200 us | 106 / 96 us | 59 / 70 us | 109 / 97 us | harvest, store held at 2.0 V |
+| store current, 50 mV | at least 8 uA | 14.50 uA | 14.87 uA | 13.54 uA | harvest, store held at 2.0 V |
+| store current, 40 mV | at least 3 uA | 9.78 uA | 10.14 uA | 9.20 uA | harvest, store held at 2.0 V |
+| D2 junction share | at most 1 % | 0.003 % | 0.0001 % | 0.21 % | harvest |
+| rail untrimmed | at most 8 % | 1.63 % | 1.60 % | 1.70 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
+| rail trimmed | at most 2 % | 1.01 % | 0.95 % | 1.05 % | rail, code found at 27 C, held on FUSE0..4 |
+| LDO alone, untrimmed | at most 8 % | 2.97 % | 2.91 % | 3.06 % | ldo (aloteg_ldo.toml), 20 nA bias |
+| trim code error | at most 1 code | 0 | 0 | 0 | trim, SAR in Icarus through d_cosim |
+| load step droop, 10 uA in 1 us | at most 40 mV | 13.0 mV | 12.1 mV | 14.7 mV | loadstep, 2.0 and 3.3 V |
+| LDO phase margin | at least 50 deg | 85.2 deg | 84.2 deg | 86.2 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
+| phase margin 40 mV above EN's fall | at least 50 deg | 86.5 deg | 85.7 deg | 87.2 deg | stablow, 10 uA |
+| EN rise / fall | above 2.02 V / 1.8 to 1.95 V | 2.261 / 1.853 V | 2.254 / 1.867 V | 2.258 / 1.826 V | startup, 10 ms ramp |
+| bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us and 10 ms |
+| largest ladder step | at most 0.8 % | 0.718 % | 0.718 % | 0.718 % | ladder, 5 uA |
+| ladder span below / above | at least 8 % | 8.74 / 9.86 % | 8.74 / 9.86 % | 8.74 / 9.86 % | ladder, 5 uA |
+| clamp knee (1 uA) | at least 3.2 V | 3.250 V | 3.260 V | 3.237 V | clamp |
+| clamp at 250 uA | at most 3.6 V | 3.508 V | 3.518 V | 3.506 V | clamp |
+| clamp at 2.0 V / on a ramp from rest | at most 30 nA | 13.6 / 14.6 nA | 11.4 / 12.2 nA | 23.0 / 24.1 nA | clamp |
+| clamp phase margin, 1 to 250 uA | at least 50 deg | 61.8 deg | 60.0 deg | 63.0 deg | clamp |
+| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.21 / 3.30 V | 4.57 / 3.32 V | 3.78 / 3.28 V | surplus |
+| whole-circuit cold start, 50 mV | at most 20 ms | 6.12 ms | 6.10 ms * | 6.71 ms * | system, from rest, tester absent, fuses low |
+| VOUT peak in the cold start | at most 1.23 V | 1.2075 V | 1.2067 V * | 1.2088 V * | system, from rest |
+| VOUT error 5 ms after 1.14 V | at most 2 % | 0.62 % | 0.56 % * | 0.74 % * | system, from rest |
+| VOUT error, store starting at 3.0 V | at most 8 % | 0.62 % | 0.56 % | 0.74 % | system, store0 3.0 V |
+| idle current | at most 1 uA | 0.430 uA | | | idle, 3.3 V, no load |
+| macro's store current at 2.0 V | at most 1 uA | 0.519 uA | 0.437 uA | 0.646 uA | idle, TEG at 0 V, no load |
 
-The low-store stability row is held at ss_cold: 58.3 degrees at a 1.966 V store (stablow,
-schematic, from the full sign-off run).
-The cold-start rows of the real-number model, the SAR's own bench and its OpenROAD flow
-are not built yet.
+The cells marked * are not from the sign-off: the cold start from rest is held at tt in
+CI, and `make coldstarts` ran it at ss_cold and ff_hot on the same netlists at commit
+1f88e65 (doc/coldstart-corners.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA, most of
+it the clamp above its knee, which is meant to conduct there. The crossings of the ranges
+(slow and hot, fast and cold, fast and hot at a 2.0 V store, passives against transistors)
+were run outside CI with `make crossings` (doc/crossings.md): EN's fall reads 1.770 V at
+fast, hot and high-resistance corner, below its 1.8 V bound, and one start-up point printed no
+figure there; both are listed in `signoff/pending` (doc/notes/crossings.md). Each bench's
+CPU time is in doc/ci-time.md. The LDO core's layout (21,599 um2) passes the kit's DRC and LVS:
+
+![aloteg_ldo layout](doc/aloteg_ldo_layout.png)
 
 ## Commands
 
 - `make sim` runs the main job: the whole-circuit cold start at 50 mV EMF at the typical
   corner, every analog block as transistors, and prints its figures.
 - `make test` passes the tests and is what `.ci/run` calls: it builds the SAR for
-  co-simulation, runs the unit tests of the project's own measurement code, runs
-  `signoff run signoff/aloteg.toml` whole, and prints `signoff/pending`.
+  co-simulation and the LDO core's GDS (`make layout`), runs the unit tests of the
+  project's own measurement code, runs `signoff run` whole on every configuration in
+  `signoff/` side by side, and prints `signoff/pending`. It takes about 18 minutes on
+  8 cores.
 
-The project needs the machine's `signoff` command, which is its sign-off, with ngspice 45
-and Icarus 13. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+The project needs the machine's `signoff` command, which is its sign-off, with ngspice 45,
+Icarus 13, Magic, Netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every item that failed is listed in `signoff/pending` with its reason, so the design is not
 signed off yet.
 
@@ -75,9 +95,11 @@ signed off yet.
 
 | path | contents |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE subcircuits; `aloteg.spice` wires them |
-| `benches/` | ngspice testbenches, `board.spice` holds the parts outside the macro |
+| `cells/` | one block a file, hand-written SPICE subcircuits; `aloteg_reg.spice` wires the regulator and `aloteg.spice` the macro |
+| `layout/` | the Magic script that draws the LDO core from the kit's generators |
+| `benches/` | ngspice testbenches; `board.spice` holds the parts outside the macro, `instore.*` the descent into the EN-high state |
+| `crossings/` | the configuration and scripts for the runs outside CI |
 | `rtl/` | the trim SAR in SystemVerilog |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
-| `tests/` | unit tests of the project's measurement code |
+| `doc/` | the design review table, the design notes, the recorded runs outside CI and CI's time |
+| `tests/` | unit tests of the project's measurement code, and the planted faults |
