@@ -70,8 +70,8 @@ CI, and `make coldstarts` ran it at ss_cold and ff_hot on the same netlists at c
 it the clamp above its knee, which is meant to conduct there. The crossings of the ranges
 (slow and hot, fast and cold, fast and hot at a 2.0 V store, passives against transistors)
 were run outside CI with `make crossings` (doc/crossings.md): EN's fall reads 1.770 V at
-fast, hot and high-resistance corner, below its 1.8 V bound, and one start-up point printed no
-figure there; both are listed in `signoff/pending` (doc/notes/crossings.md). Each bench's
+the fast, hot corner with high resistors and capacitors, below its 1.8 V bound, and one
+start-up point printed no figure at the slow corner with low passives; both are listed in `signoff/pending` (doc/notes/crossings.md). Each bench's
 CPU time is in doc/ci-time.md. The LDO core's layout (21,599 um2) passes the kit's DRC and LVS:
 
 ![aloteg_ldo layout](doc/aloteg_ldo_layout.png)
