@@ -153,9 +153,9 @@ in ``signoff/pending`` with its figure.
        so the locked phase-margin row had no figure there.
      - medium
      - One shared descent (``benches/instore.spice`` and ``benches/instore.ngs``) starts
-       the regulator from rest, brings the store down from 3.3 V and copies its end state
-       into the nodeset; stab, stablow, rail and ladder take their operating points
-       from it.
+       the regulator from rest and brings the store down from 3.3 V, slowly for its last
+       0.5 V; stab and stablow take their operating points from its end state, and rail,
+       ladder, loadstep and idle run the same descent in their own transients.
      - ``phase_margin`` at ss_cold, 2.0 V
    * - R20
      - At EN's rise the pass device dumped the store into the 47 nF output in three
