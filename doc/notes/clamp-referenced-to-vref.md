@@ -36,3 +36,8 @@ Not met, and without a row: with VREF at 0 the backstop takes 1 uA at 4.30 / 4.7
 plan gives it. A plain PMOS stack spreads about 0.35 V a device over the corners, so it
 cannot stay off at 3.6 V at ff_hot and hold 5.0 V at 250 uA at ss_cold. With the bias dead
 the clamp conducts 1 uA from about 2.3 V (ff_hot) to 4.4 V (ss_cold).
+
+Not run: the clamp's rows have no mismatch samples, and its knee rests on small devices
+(M1 is 1/4, the cube's units 1/2), whose threshold mismatch reaches the store about three
+times over through the divider. Its 40 mV margin over the 3.2 V knee row has not been
+checked against mismatch.
