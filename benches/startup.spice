@@ -43,6 +43,9 @@ set num_threads=1
 
 * reference first: the on-state operating point at {vdd} (a one-point DC sweep, so the
 * store is at {vdd} and not at the PWL's 0 V)
+* KLU: with the sparse solver the point at ss, 0 C, low resistors and a 3.3 V store
+* converged to a state with the core's resistor at -0.24 V
+option klu
 dc Vsup $&vddc $&vddc 0.1
 let rs_op = v(xreg.xbias.rs)
 let nb_op_v = v(xreg.xbias.nb)

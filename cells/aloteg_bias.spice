@@ -40,8 +40,8 @@ xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=
 * MPD 100/20, MPC 5/8 of it
 xmpd  a a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=1 ad=50 as=50 pd=201 ps=201
 xmpc  et a VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=62.5 l=20 nf=1 ad=31.25 as=31.25 pd=126 ps=126
-* RD about 68 Mohm sets the fall near 1.87 V
-xrd   a h VSS sky130_fd_pr__res_high_po w=0.35 l=73000
+* RD about 70 Mohm sets the fall near 1.89 V, 1.81 to 1.93 V over the crossings
+xrd   a h VSS sky130_fd_pr__res_high_po w=0.35 l=75500
 * RH about 19 Mohm, the hysteresis, shorted by MNH while EN is high
 xrh   h b VSS sky130_fd_pr__res_high_po w=0.35 l=20000
 xmnh  h EN b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3

@@ -21,3 +21,21 @@ passives (cold, 2.0 V) and fast devices with high passives (hot, 3.3 V). The run
 
 The rail bench, whose rows list only the sign-off's corners, printed untrimmed errors of
 0.5 to 0.8 % at every crossing, and the trim search found n = 16 at each.
+
+## Both mended
+
+EN's fall was raised by about 40 mV: RD went from 73 to 75.5 mm of res_high_po (about
+68 to 70 Mohm). The startup bench (`signoff sim crossings/aloteg_crossings.toml startup
+--corner C`, every corner of that file and the sign-off's three) then put EN's fall at
+1.812 V at ff_rchigh, 1.932 V at ss_rclow and 1.868 to 1.904 V at the sign-off's corners,
+and EN's rise at 2.23 to 2.33 V. The rail bench at ss_cold with a 2.0 V store (ten
+samples, 0 and 10 uA) still found EN high in every run, with untrimmed errors up to 1.56 %
+and trimmed errors up to 0.95 %.
+
+The start-up bench's reference point at ss_rclow was a solver effect. The same deck,
+run by ngspice outside signoff, converged to the running core (78 mV across RB), and
+inside signoff, whose .spiceinit sets the HSPICE compatibility mode, the sparse solver
+landed on the -0.24 V state every time. Nodesets on the detector chain, gmin, gmin
+stepping, source stepping, rshunt and noopiter left it there. With `option klu` ahead of
+the point it converges to the running core at all eight corners, and iref_err_pct is
+printed at every one.
