@@ -19,8 +19,16 @@ build/rtl/aloteg_trim_sar: benches/trim_cosim.sv rtl/aloteg_trim_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/trim_cosim.sv rtl/aloteg_trim_sar.sv
 
+# The run takes about 4 minutes on one core. signoff prints its figures at the end, so the
+# deck's progress lines are echoed from its log while it runs.
 sim: rtl layout
-	signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05 --at store0=0
+	@echo "make sim: whole-circuit cold start at 50 mV EMF, tt, schematic blocks with the extracted LDO core (about 4 minutes)"
+	@rm -rf build/sim; shown=""; \
+	 signoff sim $(CONFIG) system --corner tt --out build/sim -j $(JOBS) --at emf=0.05 --at store0=0 > build/sim.log 2>&1 & pid=$$!; \
+	 while kill -0 $$pid 2>/dev/null; do \
+	   sleep 5; line=$$(cat build/sim/spec/system/*/run.log 2>/dev/null | grep '^progress:' | tail -n 1); \
+	   if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "  $$line"; shown="$$line"; fi; \
+	 done; wait $$pid; status=$$?; cat build/sim.log; exit $$status
 
 test: unit signoff pending
 

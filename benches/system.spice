@@ -30,11 +30,34 @@ set wr_vecnames
 
 * The run ends 5 ms after VOUT first passes 1.14 V, which leaves t_rail's band check and
 * the settled error to the post script; a rail that never gets there runs the full 21 ms.
+* It pauses every simulated millisecond to print its progress, since a run takes minutes.
+let tnext = 1m
 stop when v(vout) > 1.14
+stop when time > $&tnext
 tran 1u 21m 0 250n uic
+while 1
+  let tnow = time[length(time)-1]
+  let tnow_ms = 1e3*tnow
+  let vout_now = v(vout)[length(time)-1]
+  let vstore_now = v(vstore)[length(time)-1]
+  echo "progress: $&tnow_ms ms simulated, store $&vstore_now V, VOUT $&vout_now V"
+  if vout_now gt 1.14
+    break
+  end
+  if tnow gt 20.99m
+    break
+  end
+  let tnext = tnow + 1m
+  delete all
+  stop when v(vout) > 1.14
+  stop when time > $&tnext
+  resume
+end
 let tpass = time[length(time)-1]
-if tpass < 20.99m
+if tpass lt 20.99m
   let tend = tpass + 5m
+  let tpass_ms = 1e3*tpass
+  echo "progress: VOUT passed 1.14 V at $&tpass_ms ms, 5 ms more to settle"
   delete all
   stop when time > $&tend
   resume
