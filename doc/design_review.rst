@@ -146,8 +146,10 @@ in ``signoff/pending`` with its figure.
      - The detector trips at one PMOS Vsg plus a PTAT I R (its core and comparison drawn
        at L 20, so that EN's fall holds under mismatch); EN's fall is held between 1.8
        and 1.95 V, and the low-store bench runs at every corner, 40 mV above that
-       corner's own fall.
-     - ``en_fall`` (min and max), ``phase_margin_low_store`` at every corner
+       corner's own fall. RD was lengthened by 3 % so that the fall also holds at the
+       crossings of the ranges (1.81 V with fast devices, hot and high poly).
+     - ``en_fall`` (min and max), ``phase_margin_low_store`` at every corner;
+       ``make crossings`` (doc/crossings.md)
    * - R19
      - The stab bench's fixed nodeset came up with EN low at ss_cold and a 2.0 V store,
        so the locked phase-margin row had no figure there.
