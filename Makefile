@@ -60,11 +60,11 @@ signoff: rtl layout | build
 	 done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
-crossings: rtl
+crossings: rtl layout
 	JOBS=$(JOBS) crossings/run.sh
 
 # the whole-circuit cold start at ss_cold and ff_hot, outside CI (doc/coldstart-corners.md)
-coldstarts: rtl
+coldstarts: rtl layout
 	crossings/coldstarts.sh
 
 pending:
