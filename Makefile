@@ -7,7 +7,7 @@ CONFIG := signoff/aloteg.toml
 PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test signoff unit pending clean rtl layout crossings coldstarts
+.PHONY: sim test signoff unit pending clean rtl layout crossings coldstarts plots datasheet
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -66,6 +66,16 @@ crossings: rtl layout
 # the whole-circuit cold start at ss_cold and ff_hot, outside CI (doc/coldstart-corners.md)
 coldstarts: rtl layout
 	crossings/coldstarts.sh
+
+# the datasheet's curves, from fresh bench runs at tt into build/plots (about 6 minutes)
+plots: rtl layout
+	$(PYTHON) doc/plots/plot.py
+
+# the datasheet's measured corners, from a full sign-off run's values:
+#   make datasheet COMMIT=<sha> COMMAND="<the command that ran it>"
+datasheet:
+	$(PYTHON) doc/plots/corners.py --commit $(COMMIT) --command "$(COMMAND)" \
+	  build/signoff/aloteg/spec/values.csv build/signoff/aloteg_ldo/spec/values.csv
 
 pending:
 	@echo "---- signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending

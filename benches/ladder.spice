@@ -68,6 +68,7 @@ alterparam vset = $&vddc
 reset
 let tend = t0_c + 8.1m
 tran 2u $&tend 0 10u uic
+wrdata ladder.dat v(VOUT) t0_c
 let n = 0
 while n < 32
   let tread = t0_c + 0.25m*(n + 1) - 5u

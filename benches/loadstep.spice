@@ -29,6 +29,7 @@ let tpre = tstep_c - 0.2m
 let tend = tstep_c + 2m
 let tlast = tend - 10u
 tran 1u $&tend 0 5u uic
+wrdata loadstep.dat v(VOUT) tstep_c
 meas tran vpre avg v(VOUT) from=$&tpre to=$&tstep_c
 meas tran vmin min v(VOUT) from=$&tstep_c to=$&tend
 meas tran vpost find v(VOUT) at=$&tlast

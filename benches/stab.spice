@@ -48,6 +48,7 @@ ac dec 40 1 10meg
 let tl = v(xreg.xldo.fb)/(v(VREF) - v(xreg.xldo.fb))
 let tmag = db(tl)
 let tph = 180*cph(tl)/pi
+wrdata stab.dat tmag tph
 meas ac dc_gain_db find tmag at=1
 meas ac tmag_min min tmag
 if dc_gain_db > 0

@@ -1,0 +1,235 @@
+# aloteg datasheet
+
+aloteg brings a discharged sensor chip up to a trimmed 1.2 V rail from the heat between skin
+and air. A thermoelectric generator (TEG) of 40 to 150 mV EMF behind 8 ohm drives a
+Meissner oscillator built on the kit's native 5 V NMOS and an external 1:100 transformer.
+The tank swing on GATE feeds a voltage doubler that charges an external 22 nF store. From
+the store, a self-biased reference, a shunt clamp and an LDO make the 1.2 V rail on an
+external 47 nF capacitor. The rail is trimmed once on the tester by a five-bit successive
+approximation (SAR) controller, and the code is then held in the host's fuses.
+
+The macro is SKY130 at transistor level. The LDO core (`aloteg_ldo`) is drawn, and every
+simulation of it uses the netlist extracted from its layout. The other blocks are
+hand-written schematics with estimated wire loads.
+
+## Functions
+
+| block | what it does |
+|---|---|
+| oscillator (`aloteg_osc`) | Native NMOS switch on the transformer's primary (drain on DRN). Its loop gain at Vgs = 0 is well above one, so the tank starts from the EMF's own edge with no supply. A limiter of back-to-back diode stacks keeps GATE's peak below 5 V, inside the native device's 5.5 V rating. |
+| doubler (`aloteg_doubler`) | C1 (60 pF MIM) from GATE to the pump node, D2 from VSS to the pump node and D1 from the pump node to VSTORE. D1 is a diode-connected PMOS whose n-well a bulk switch holds at the higher of its two terminals. |
+| clamp (`aloteg_clamp`) | Shunt on VSTORE. A third of the store is compared with VREF, so the knee sits near 3.25 V at every corner and the store stays below 3.6 V while the clamp sinks 250 uA. A plain diode stack is the backstop while the bias is dead. |
+| bias (`aloteg_bias`) | Weak-inversion beta multiplier with a start-up that draws no standing current, three sourced 20 nA outputs (LDO, comparator, clamp), and EN: a hysteretic store detector ANDed with bias-good. |
+| LDO (`aloteg_ldo`, drawn) | Single-stage OTA with a common-centroid NMOS input pair, PMOS pass device, and a res_high_po string with 32 taps near VREF that reaches the OTA's inverting input through a five-level NMOS switch tree. While EN is low a PMOS holds the pass gate at VSTORE. |
+| trim select (`aloteg_trimsel`) | Level shifters from the fuse bits (0 or VOUT) and from the SAR bits (0 or VDDT) to VSTORE. The SAR code is selected while VDDT is up, the fuse code otherwise. A weak pull-down holds a floating VDDT low. |
+| trim comparator (`aloteg_trimcmp`) | NMOS-input comparator on VDDT. CMP is high while VOUT is above VTEST. It draws nothing from VOUT while VDDT is 0. |
+| trim SAR (`rtl/aloteg_trim_sar.sv`) | sky130_fd_sc_hd logic on the tester supply. It searches the tap index MSB first and outputs the code in the fuse format. |
+
+The tap index n runs from 0 (lowest VOUT) to 31, and 16 is the mid code. The pin format
+inverts the MSB (bit 4 = NOT n[4]), so an all-low code, which is what unprogrammed fuses and
+a reset SAR both give, selects the mid tap. For example, n = 19 is written as 00011 and n = 12
+as 11100.
+
+## Pins
+
+The macro's pins, in the order of the `aloteg` subcircuit:
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| GATE | analog | tank | secondary hot end of the transformer, native device's gate, doubler input |
+| DRN | analog | TEG | native device's drain, on the transformer's primary |
+| VSTORE | supply | store | doubler output and the supply of everything past it (22 nF external) |
+| VOUT | output | 1.2 V | regulated rail (47 nF external), load 0 to 10 uA |
+| VREF | input | 1.0 V | reference from the host, through 10 kohm |
+| VTEST | input | tester | 1.2 V target forced by the tester through 1 kohm, floating in use |
+| VDDT | supply | tester | tester supply for the comparator and SAR (1.8 V), 0 or floating in use |
+| CMP | output | VDDT | trim comparator output, high while VOUT > VTEST |
+| SAR0..SAR4 | input | VDDT | the SAR's code (trim[0] to trim[4]) |
+| FUSE0..FUSE4 | input | VOUT | the host's fuse bits (0 or 1.2 V), all low for the mid code |
+| VSS | ground | | common ground of the macro, TEG and tester |
+
+The SAR is a separate logic block on the tester's 1.8 V domain:
+
+| port | direction | function |
+|---|---|---|
+| clk | input | tester clock, 32.768 kHz |
+| rst_n | input | asynchronous reset, active low, to n = 16 (trim = 00000) |
+| start | input | a rising edge starts one search (synchronised to clk) |
+| cmp | input | from the macro's CMP |
+| trim[4:0] | output | code in the fuse format, to SAR4..SAR0 |
+| done | output | high once the last bit is decided, until the next start |
+
+The board holds the parts outside the macro: the TEG (13.7 mV/C, 8 ohm), a 10 uF input
+capacitor, the transformer (Lp 7.5 uH with 85 mohm, Ls 75 mH with 300 ohm, k = 0.95), the
+22 nF store and the 47 nF output capacitor (`benches/board.spice` models each one).
+
+## Operating modes
+
+**Cold start.** From rest (store and rail at 0 V), the EMF reaches the primary through the
+TEG's 8 ohm and the input capacitor, and the tank rings up within about 0.1 ms. The doubler
+charges the store while the bias starts. EN stays low, and the pass gate stays at VSTORE,
+until the store passes EN's rising threshold (about 2.3 V). The LDO then charges the output
+from the store. If the store falls to EN's falling threshold (about 1.9 V), EN drops and the
+pass device closes until the harvest has refilled the store, so the rail rises in bounded
+bursts and never overshoots its band. At 50 mV the rail is in regulation about 6 ms after the
+EMF appears.
+
+**Harvest and regulate.** With the store between 2.0 and 3.3 V and a load of 0 to 10 uA, the
+LDO holds VOUT near 1.2 V. The harvest at a 2.0 V store is about 14.5 uA at 50 mV and 9.8 uA
+at 40 mV (tt). Bias and LDO draw about 0.43 uA from a 3.3 V store.
+
+**Surplus.** Above about 3.25 V the clamp takes the harvest that the load does not use. At
+150 mV EMF a free store settles near 3.3 V, and the limiter keeps GATE's peak near 4.2 V.
+
+**Brown-out.** When the load outruns the harvest the store falls. EN drops at about 1.9 V,
+VOUT holds on its capacitor, and the part restarts as from a cold start once the harvest
+returns, including a bias that stopped.
+
+**Trim.** On the tester at 27 C the SAR finds the tap nearest 1.2 V, and the code is blown
+into the host's fuses. In use VDDT is 0 or floating (held low inside), so the fuse code is
+selected.
+
+## Tester trim procedure
+
+The conditions are 27 C, VSTORE supplied by the tester at 2.5 V, VREF at 1.0 V, a 5 uA load
+on VOUT (it sets mid-load and lets VOUT fall quickly after a code step), VTEST at 1.2 V
+through 1 kohm, and a 32.768 kHz clock. Each step is:
+
+1. Apply VSTORE (2.5 V) and VREF (1.0 V) and wait until EN is high and VOUT has settled.
+   With VDDT still at 0 the fuse code (00000 before programming) is in use.
+2. Raise VDDT to 1.8 V. This selects the SAR's code in place of the fuse code and powers the
+   comparator. Apply VTEST (1.2 V through 1 kohm) and start the clock.
+3. Pulse rst_n low after VDDT is up. The SAR resets to n = 16 (trim = 00000), which is the
+   same code the fuses gave, so VOUT does not move.
+4. Raise start. After two clock cycles of synchronisation the SAR sets the MSB's trial code
+   and holds it for SETTLE clock cycles (32 in the trim bench, about 1 ms), then samples
+   CMP. If VOUT is above VTEST the trial bit is cleared, otherwise it is kept. The next bit
+   is tried the same way, MSB first, down to bit 0.
+5. Wait for done. Five bits of SETTLE + 2 cycles each take about 5.2 ms at 32.768 kHz.
+6. Read trim[4:0]. It is already in the fuse format (trim[4] = NOT n[4]), so FUSEk is
+   programmed with trim[k] and no conversion is needed.
+7. Program the host's fuses, drop VDDT to 0 and remove VTEST. The macro now runs on the
+   fuse code. Reading VOUT here checks the programming.
+
+Because the SAR keeps a bit while VOUT is below VTEST, the trimmed rail lands up to one step
+(at most 0.72 %) below 1.2 V, plus the comparator's offset. The rail rows hold the trimmed
+code at every corner's temperature, store and load.
+
+## Measured corners
+
+The corners are tt (27 C, store 2.5 V, VDDT 1.8 V), ss_cold (ss devices, 0 C, store 2.0 V,
+resistors and capacitors high, VDDT 1.6 V) and ff_hot (ff devices, 70 C, store 3.3 V,
+resistors and capacitors low, VDDT 1.95 V). A row's own conditions (EMF, store, load) apply
+where it sets them. The last column says where each figure comes from: "model" is the
+real-number SystemVerilog model with parameters fitted to block runs at the same corner,
+"logic" is the SAR's bench in Icarus, "OpenROAD flow" is the SAR's flow, "extracted layout"
+is the drawn LDO core alone, "schematic with aloteg_ldo extracted" is a bench of schematic
+blocks around the extracted LDO core, and "schematic" is a bench of schematic blocks only.
+
+<!-- corners: generated by doc/plots/corners.py, begin -->
+This section is generated by `doc/plots/corners.py` from `build/signoff/aloteg_ldo/spec/values.csv` of the sign-off run `signoff run signoff/aloteg_ldo.toml` at commit 1f88e65. Edit the script, not the text.
+
+Each cell is the worst figure at that corner over the row's conditions and, where the row has mismatch, over its fixed-seed samples. "not run" means the run gave no figure there, "incomplete" that it gave fewer points than the row asks for, and "n/a" that the row is not held at that corner. Stretch rows gate nothing.
+
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| harvest_build_50mv | at most 200 us | not run | not run | not run | schematic |
+| harvest_build_40mv | at most 200 us | not run | not run | not run | schematic |
+| harvest_50mv | at least 8 uA | not run | not run | not run | schematic |
+| harvest_40mv | at least 3 uA | not run | not run | not run | schematic |
+| coldstart_50mv | at most 20 ms | not run | not run | not run | model |
+| coldstart_40mv | at most 20 ms | not run | not run | not run | model |
+| model_agreement | at most 20 % | not run | not run | not run | model |
+| rail_untrimmed | at most 8 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| rail_trimmed | at most 2 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| load_step | at most 40 mV | not run | not run | not run | schematic with aloteg_ldo extracted |
+| phase_margin | at least 50 deg | not run | not run | not run | schematic with aloteg_ldo extracted |
+| idle | at most 1 uA | not run | n/a | n/a | schematic with aloteg_ldo extracted |
+| bias_startup | at most 5 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| trim | at most 1 codes | not run | not run | not run | schematic with aloteg_ldo extracted |
+| system_coldstart | at most 20 ms | not run | n/a | n/a | schematic with aloteg_ldo extracted |
+| system_rail | at most 8 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| sar_bench | at most 0 runs | not run | n/a | n/a | logic (Icarus) |
+| sar_checks | at least 32 runs | not run | n/a | n/a | logic (Icarus) |
+| sar_reset | at most 0 bits | not run | n/a | n/a | logic (Icarus) |
+| flow_setup_slow | at least 0 ns | not run | n/a | n/a | OpenROAD flow |
+| flow_hold_slow | at least 0 ns | not run | n/a | n/a | OpenROAD flow |
+| flow_setup_fast | at least 0 ns | not run | n/a | n/a | OpenROAD flow |
+| flow_hold_fast | at least 0 ns | not run | n/a | n/a | OpenROAD flow |
+| flow_violations | at most 0 count | not run | n/a | n/a | OpenROAD flow |
+| stretch_store_25mv (stretch) | at most 20 ms | not run | n/a | n/a | model |
+| stretch_rail_10ms (stretch) | at most 10 ms | not run | n/a | n/a | model |
+| d2_junction_share | at most 1 % | not run | not run | not run | schematic |
+| d1_well_share | at most 1 % | not run | not run | not run | schematic |
+| clamp_250ua | at most 3.6 V | not run | not run | not run | schematic |
+| clamp_leak_2v | at most 30 nA | not run | not run | not run | schematic |
+| clamp_knee | at least 3.2 V | not run | not run | not run | schematic |
+| clamp_ramp | at most 30 nA | not run | not run | not run | schematic |
+| clamp_phase_margin | at least 50 deg | not run | not run | not run | schematic |
+| surplus_gate_peak | at most 5 V | not run | not run | not run | schematic with aloteg_ldo extracted |
+| surplus_store | at most 3.6 V | not run | not run | not run | schematic with aloteg_ldo extracted |
+| en_rise | at least 2.02 V | not run | not run | not run | schematic with aloteg_ldo extracted |
+| en_fall | 1.8 to 1.95 V | not run | not run | not run | schematic with aloteg_ldo extracted |
+| ladder_step | at most 0.8 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| ladder_span_low | at least 8 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| ladder_span_high | at least 8 % | not run | not run | not run | schematic with aloteg_ldo extracted |
+| phase_margin_low_store | at least 50 deg | not run | not run | not run | schematic with aloteg_ldo extracted |
+| coldstart_vout_peak | at most 1.23 V | not run | n/a | n/a | schematic with aloteg_ldo extracted |
+| coldstart_settle | at most 2 % | not run | n/a | n/a | schematic with aloteg_ldo extracted |
+| standing_store | at most 1 uA | not run | n/a | n/a | schematic with aloteg_ldo extracted |
+| standing_store_all (stretch) | at most 1 uA | not run | not run | not run | schematic with aloteg_ldo extracted |
+| ldo_untrimmed | at most 8 % | 2.967 | 2.911 | 3.056 | extracted layout |
+
+| binding rows | count |
+|---|---|
+| met at every corner they are held at | 1 |
+| missed at some corner | 0 |
+| not run or incomplete at some corner, and missed at none | 42 |
+
+<!-- corners: generated by doc/plots/corners.py, end -->
+
+Runs outside CI add to this table. The whole-circuit cold start from rest is held at tt in
+CI, and `make coldstarts` runs it at ss_cold and ff_hot (doc/coldstart-corners.md). `make
+crossings` runs each block's shortest bench at the crossings of the ranges, such as slow
+devices when hot and fast devices at a 2.0 V store (doc/crossings.md), and
+doc/notes/crossings.md says what missed there and what was done about it.
+
+## Curves
+
+<!-- plots: generated by doc/plots/plot.py, begin -->
+These plots are redrawn by `doc/plots/plot.py`, which runs each bench into build/plots/ and rewrites this section. Edit the script, not the text.
+
+![store current](plots/harvest.png)
+
+Store current against EMF and store voltage, from the harvest bench's i_store_ua of each run (store held by the tester's supply, 100 cycles after build-up). The dotted lines are the 8 uA and 3 uA rows. The runs at 50, 75 and 100 mV into 1.0 V and 100 mV into 2.0 V gave no figure, because the bench found no build-up followed by 100 cycles within its 1.5 ms, so those points are left out. Corner tt, schematic. Drawn by doc/plots/plot.py from `signoff sim signoff/aloteg.toml harvest --corner tt --at emf=0.03,0.04,0.05,0.075,0.1 --at vdd=1.0,2.0,2.5,3.3 -j 1 --out build/plots/harvest` at commit 26adb81 with uncommitted changes.
+
+![cold start](plots/coldstart.png)
+
+Whole-circuit cold start from rest at 50 mV EMF, tester absent and fuses low. The store charges until EN rises, then the LDO brings VOUT up. The run stops 5 ms after VOUT first passes 1.14 V. Corner tt, schematic with aloteg_ldo extracted. Drawn by doc/plots/plot.py from `signoff sim signoff/aloteg.toml system --corner tt --at emf=0.05 --at store0=0 -j 1 --out build/plots/system` at commit 26adb81 with uncommitted changes.
+
+![VOUT against code](plots/ladder.png)
+
+VOUT against the tap index on FUSE0..4 at a 5 uA load, read 5 us before the end of each code's 250 us slot, and the step between neighbouring codes (dotted: the 0.8 % bound). Corner tt, schematic with aloteg_ldo extracted. Drawn by doc/plots/plot.py from `signoff sim signoff/aloteg.toml ladder --corner tt -j 1 --out build/plots/ladder` at commit 26adb81 with uncommitted changes.
+
+![loop gain](plots/loopgain.png)
+
+LDO loop gain T at the OTA's input, the tap tree in the loop, at 0, 1 and 10 uA (solid: 2.0 V store, dashed: 3.3 V). Corner tt, schematic with aloteg_ldo extracted. Drawn by doc/plots/plot.py from `signoff sim signoff/aloteg.toml stab --corner tt -j 1 --out build/plots/stab` at commit 26adb81 with uncommitted changes.
+
+![load step](plots/loadstep.png)
+
+VOUT for a 0 to 10 uA load step with 1 us edges. At 10 uA VOUT settles 13.0 mV lower with no undershoot at a 2.0 V store and 11.5 mV lower with no undershoot at a 3.3 V store, so the droop figure is mostly the static load regulation. Corner tt, schematic with aloteg_ldo extracted. Drawn by doc/plots/plot.py from `signoff sim signoff/aloteg.toml loadstep --corner tt -j 1 --out build/plots/loadstep` at commit 26adb81 with uncommitted changes.
+
+![LDO core layout](plots/layout.png)
+
+The drawn LDO core, 183.9 um by 117.5 um, rendered from build/aloteg_ldo.gds (`make layout`) with the kit's layer colours. Drawn by doc/plots/plot.py at commit 26adb81 with uncommitted changes.
+
+<!-- plots: generated by doc/plots/plot.py, end -->
+
+## Caveats
+
+- D1 is a diode-connected PMOS in a switched n-well rather than the NMOS in an isolated
+  p-well that was first planned. The PMOS keeps the vertical PNP of an isolated p-well out
+  of the store's path, and its well current, which the harvest bench prints and counts as
+  lost, stays below 1e-6 % of the store current at tt.
+- ngspice devices are silent in transient, so the tank starts from the EMF's 1 us edge. A
+  real start depends on the same loop gain but not on that edge.
