@@ -15,7 +15,8 @@ module aloteg_trim_sar #(
     output logic [4:0] trim,
     output logic       done
 );
-    localparam int CountWidth = $clog2(SETTLE + 1);
+    // The count runs from 0 to SETTLE + 1, so it needs room for SETTLE + 2 values.
+    localparam int CountWidth = $clog2(SETTLE + 2);
 
     typedef enum logic [1:0] {
         Idle   = 2'd0,
