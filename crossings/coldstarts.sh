@@ -19,7 +19,7 @@ doc=doc/coldstart-corners.md
   echo "$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted changes'): the LDO core's extracted netlist, every other block's"
   echo "schematic. The system bench ran from rest"
   echo "at 50 mV EMF (store0 = 0, tester absent, fuses low) at ss_cold and ff_hot, outside CI,"
-  echo "because each run takes tens of minutes. The figures are as the bench printed them:"
+  echo "because each run takes about 5 minutes of one core. The figures are as the bench printed them:"
   echo "t_rail_ms, vout_peak_v, rail_err_pct (VOUT's error 5 ms after it first passed 1.14 V),"
   echo "ib_at_rail_na and t_store_2v_ms."
   for corner in ss_cold ff_hot; do
