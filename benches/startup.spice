@@ -43,9 +43,12 @@ set num_threads=1
 
 * reference first: the on-state operating point at {vdd} (a one-point DC sweep, so the
 * store is at {vdd} and not at the PWL's 0 V)
-* KLU: with the sparse solver the point at ss, 0 C, low resistors and a 3.3 V store
-* converged to a state with the core's resistor at -0.24 V
+* At a 3.3 V store with slow devices and cold, the default 100 iterations end the direct
+* solve, and the fallback's pseudo-transient lands on a state with the core's resistor at
+* -0.25 V. With 2000 iterations and KLU the direct solve reaches the running core at every
+* corner of the ranges (the sparse solver still missed it with low resistors).
 option klu
+option itl1=2000
 dc Vsup $&vddc $&vddc 0.1
 let rs_op = v(xreg.xbias.rs)
 let nb_op_v = v(xreg.xbias.nb)

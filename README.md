@@ -88,8 +88,13 @@ CPU time is in doc/ci-time.md. The LDO core's layout (21,599 um2) passes the kit
   `signoff/` side by side, and prints `signoff/pending`. It takes about 18 minutes on
   8 cores.
 
+- `make plots` draws the datasheet's curves from fresh bench runs at tt (about
+  6 minutes), and `make datasheet COMMIT=... COMMAND=...` writes its measured corners from
+  the last `signoff run` of both configurations.
+
 The project needs the machine's `signoff` command, which is its sign-off, with ngspice 45,
-Icarus 13, Magic, Netgen and KLayout. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+Icarus 13, Verilator 5, Yosys, OpenROAD with the stock flow in `$FLOW_HOME`, Magic, Netgen and
+KLayout. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every item that failed is listed in `signoff/pending` with its reason, so the design is not
 signed off yet.
 
@@ -102,6 +107,8 @@ signed off yet.
 | `benches/` | ngspice testbenches; `board.spice` holds the parts outside the macro, `instore.*` the descent into the EN-high state |
 | `crossings/` | the configuration and scripts for the runs outside CI |
 | `rtl/` | the trim SAR in SystemVerilog |
+| `model/` | the real-number SystemVerilog model, the transistor decks it is fitted to, and its command bench |
+| `flow/` | the trim SAR's script through the stock OpenROAD flow, its constraints and its figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes, the recorded runs outside CI and CI's time |
-| `tests/` | unit tests of the project's measurement code, and the planted faults |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the recorded runs outside CI and CI's time |
+| `tests/` | unit tests of the project's measurement code, the SAR's self-checking bench and reset test (`tests/sar/`), test cases and the planted faults |

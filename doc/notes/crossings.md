@@ -32,10 +32,14 @@ and EN's rise at 2.23 to 2.33 V. The rail bench at ss_cold with a 2.0 V store (t
 samples, 0 and 10 uA) still found EN high in every run, with untrimmed errors up to 1.56 %
 and trimmed errors up to 0.95 %.
 
-The start-up bench's reference point at ss_rclow was a solver effect. The same deck,
-run by ngspice outside signoff, converged to the running core (78 mV across RB), and
-inside signoff, whose .spiceinit sets the HSPICE compatibility mode, the sparse solver
-landed on the -0.24 V state every time. Nodesets on the detector chain, gmin, gmin
-stepping, source stepping, rshunt and noopiter left it there. With `option klu` ahead of
-the point it converges to the running core at all eight corners, and iref_err_pct is
-printed at every one.
+The start-up bench's reference point at ss_rclow was a convergence failure. At a 3.3 V
+store with slow, cold devices the direct solve ran out of its default 100 iterations, gmin
+and source stepping failed, and ngspice's pseudo-transient fallback landed on a state with
+the core's resistor at -0.24 V. The same deck outside signoff (no HSPICE compatibility
+mode) converged directly. Nodesets on the detector chain, gmin, gmin stepping, source
+stepping, rshunt and noopiter left it there. `option klu` alone mended ss_rclow but moved
+the failure to ss_cold (resistor at -0.25 V), and the full sign-off at 05c2d53 failed
+bias_startup there: the eight-corner check before it had printed that run's figure as
+missing, and it was misread. With `option itl1=2000` as well as KLU the direct solve
+reaches the running core at all eight corners (the sparse solver with 2000 iterations
+still missed ss_rclow), and iref_err_pct is printed in all 32 runs of the bench.
