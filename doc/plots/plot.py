@@ -8,6 +8,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import corners  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 HERE = ROOT / "doc" / "plots"
 CONFIG = "signoff/aloteg.toml"
@@ -431,11 +434,10 @@ def section(out, made, size, commit):
 
 
 def replace(text, body):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise PlotError("the datasheet needs exactly one pair of plots marker lines, begin before end")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return f"{head}{BEGIN}\n{body}\n{END}{tail}"
+    try:
+        return corners.replace(text, body, BEGIN, END)
+    except corners.InputError as error:
+        raise PlotError(f"plots section: {error}") from None
 
 
 def main(argv=None):
