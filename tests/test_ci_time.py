@@ -1,0 +1,49 @@
+import os
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+import ci_time  # noqa: E402
+
+
+def make_run(folder, start, end, deck="run.sp"):
+    folder.mkdir(parents=True)
+    (folder / deck).write_text("deck\n")
+    (folder / "run.log").write_text("log\n")
+    os.utime(folder / deck, (start, start))
+    os.utime(folder / "run.log", (end, end))
+
+
+def test_known_times(tmp_path):
+    spec = tmp_path / "spec"
+    make_run(spec / "rail" / "tt_a", 1000, 1030)
+    make_run(spec / "rail" / "tt_b", 2000, 2012)
+    make_run(spec / "model" / "tt", 500, 560, deck="command.log.cmd")
+    table = ci_time.bench_times(spec)
+    assert table["rail"] == (2, 42, 30)
+    assert table["model"] == (1, 60, 60)
+
+
+def test_longest_in_either_order(tmp_path):
+    for name, first, second in (("a", 5, 40), ("b", 40, 5)):
+        spec = tmp_path / name / "spec"
+        make_run(spec / "stab" / "one", 0, first)
+        make_run(spec / "stab" / "two", 100, 100 + second)
+        assert ci_time.bench_times(spec)["stab"] == (2, 45, 40)
+
+
+def test_run_without_deck_fails(tmp_path):
+    folder = tmp_path / "spec" / "rail" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("log\n")
+    with pytest.raises(ci_time.RunError):
+        ci_time.bench_times(tmp_path / "spec")
+
+
+def test_missing_clone_fails(tmp_path):
+    assert ci_time.main([str(tmp_path / "nothing"), "--commit", "x", "--seconds", "1",
+                         "--out", str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
