@@ -57,6 +57,13 @@ def document(tables, commit, seconds):
     for config, table in tables.items():
         for bench, (runs, total, longest) in table.items():
             lines.append(f"| {config} | {bench} | {runs} | {total:.0f} | {longest:.0f} |")
+    config, bench = max(((c, b) for c in tables for b in tables[c]), key=lambda key: tables[key[0]][key[1]][2])
+    lines += [
+        "",
+        f"The longest single run was {config}'s {bench} bench at {tables[config][bench][2]:.0f} s, which",
+        "sets a floor under CI's wall time. The longer sweeps are make targets outside CI:",
+        "`make crossings` (doc/crossings.md) and `make coldstarts` (doc/coldstart-corners.md).",
+    ]
     return "\n".join(lines) + "\n"
 
 

@@ -47,3 +47,10 @@ def test_missing_clone_fails(tmp_path):
     assert ci_time.main([str(tmp_path / "nothing"), "--commit", "x", "--seconds", "1",
                          "--out", str(tmp_path / "out.md")]) == 1
     assert not (tmp_path / "out.md").exists()
+
+
+def test_document_names_the_longest_run(tmp_path):
+    tables = {"one": {"rail": (2, 42, 30)}, "two": {"ldo": (1, 50, 50), "stab": (3, 9, 4)}}
+    text = ci_time.document(tables, "abc1234", 900)
+    assert "two's ldo bench at 50 s" in text
+    assert "| one | rail | 2 | 42 | 30 |" in text

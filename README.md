@@ -25,15 +25,16 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
 ## Results
 
 The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
-1f88e65 (`signoff run` on both configurations). Every analog block is simulated at
+2f16539 (`signoff run` on both configurations), which ended SIGNOFF PASS for
+`signoff/aloteg.toml` and for `signoff/aloteg_ldo.toml`. Every analog block is simulated at
 transistor level: the LDO core from the netlist extracted from its drawn layout, every other
-block from its schematic with estimated wire loads. Each cell gives the worst figure at that
+block from its schematic with estimated wire loads. The cold-start rows marked "model" come
+from the real-number SystemVerilog model, whose parameters the model bench fits to
+transistor runs of the blocks at the same corner. Each cell gives the worst figure at that
 corner (tt: 27 C; ss_cold: 0 C, res and cap high; ff_hot: 70 C, res and cap low), over the
 conditions in the last column and, where a row has mismatch, over 10 fixed-seed samples.
-Nothing here is signed off: that run ended SIGNOFF OPEN for `signoff/aloteg.toml` (every
-open item is listed in `signoff/pending`: the real-number model, the SAR's own bench and
-OpenROAD flow, two planted faults and the datasheet, which are not built yet) and SIGNOFF
-PASS for `signoff/aloteg_ldo.toml`.
+The datasheet (doc/datasheet.md) lists every row of that run with its source, and has the
+main curves.
 
 | row | limit | tt | ss_cold | ff_hot | bench, condition |
 |---|---|---|---|---|---|
@@ -41,14 +42,19 @@ PASS for `signoff/aloteg_ldo.toml`.
 | store current, 50 mV | at least 8 uA | 14.50 uA | 14.87 uA | 13.54 uA | harvest, store held at 2.0 V |
 | store current, 40 mV | at least 3 uA | 9.78 uA | 10.14 uA | 9.20 uA | harvest, store held at 2.0 V |
 | D2 junction share | at most 1 % | 0.003 % | 0.0001 % | 0.21 % | harvest |
+| cold start from rest, 50 mV (model) | at most 20 ms | 6.56 ms | 6.60 ms | 6.92 ms | model, VOUT passes 1.14 V |
+| store to 2.0 V from rest, 40 mV (model) | at most 20 ms | 3.53 ms | 3.50 ms | 3.81 ms | model |
+| model against transistors | at most 20 % | 1.31 % | 1.62 % | 1.35 % | model, store current at 2.0 V and 50 mV, a point left out of the fit |
+| stretch: store to 2.0 V at 25 mV (model) | at most 20 ms | 9.39 ms | | | model |
+| stretch: cold start within 10 ms (model) | at most 10 ms | 6.56 ms | | | model |
 | rail untrimmed | at most 8 % | 1.63 % | 1.60 % | 1.70 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
 | rail trimmed | at most 2 % | 1.01 % | 0.95 % | 1.05 % | rail, code found at 27 C, held on FUSE0..4 |
 | LDO alone, untrimmed | at most 8 % | 2.97 % | 2.91 % | 3.06 % | ldo (aloteg_ldo.toml), 20 nA bias |
 | trim code error | at most 1 code | 0 | 0 | 0 | trim, SAR in Icarus through d_cosim |
 | load step droop, 10 uA in 1 us | at most 40 mV | 13.0 mV | 12.1 mV | 14.7 mV | loadstep, 2.0 and 3.3 V |
 | LDO phase margin | at least 50 deg | 85.2 deg | 84.2 deg | 86.2 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
-| phase margin 40 mV above EN's fall | at least 50 deg | 86.5 deg | 85.7 deg | 87.2 deg | stablow, 10 uA |
-| EN rise / fall | above 2.02 V / 1.8 to 1.95 V | 2.261 / 1.853 V | 2.254 / 1.867 V | 2.258 / 1.826 V | startup, 10 ms ramp |
+| phase margin 40 mV above EN's fall | at least 50 deg | 86.4 deg | 85.5 deg | 87.0 deg | stablow, 10 uA |
+| EN rise / fall | above 2.02 V / 1.8 to 1.95 V | 2.297 / 1.892 V | 2.287 / 1.904 V | 2.298 / 1.868 V | startup, 10 ms ramp |
 | bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us and 10 ms |
 | largest ladder step | at most 0.8 % | 0.718 % | 0.718 % | 0.718 % | ladder, 5 uA |
 | ladder span below / above | at least 8 % | 8.74 / 9.86 % | 8.74 / 9.86 % | 8.74 / 9.86 % | ladder, 5 uA |
@@ -56,23 +62,31 @@ PASS for `signoff/aloteg_ldo.toml`.
 | clamp at 250 uA | at most 3.6 V | 3.508 V | 3.518 V | 3.506 V | clamp |
 | clamp at 2.0 V / on a ramp from rest | at most 30 nA | 13.6 / 14.6 nA | 11.4 / 12.2 nA | 23.0 / 24.1 nA | clamp |
 | clamp phase margin, 1 to 250 uA | at least 50 deg | 61.8 deg | 60.0 deg | 63.0 deg | clamp |
-| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.21 / 3.30 V | 4.57 / 3.32 V | 3.78 / 3.28 V | surplus |
-| whole-circuit cold start, 50 mV | at most 20 ms | 6.12 ms | 6.10 ms * | 6.71 ms * | system, from rest, tester absent, fuses low |
+| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.30 V | 4.58 / 3.32 V | 3.78 / 3.28 V | surplus |
+| whole-circuit cold start, 50 mV | at most 20 ms | 6.25 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
 | VOUT peak in the cold start | at most 1.23 V | 1.2075 V | 1.2067 V * | 1.2088 V * | system, from rest |
 | VOUT error 5 ms after 1.14 V | at most 2 % | 0.62 % | 0.56 % * | 0.74 % * | system, from rest |
 | VOUT error, store starting at 3.0 V | at most 8 % | 0.62 % | 0.56 % | 0.74 % | system, store0 3.0 V |
 | idle current | at most 1 uA | 0.430 uA | | | idle, 3.3 V, no load |
-| macro's store current at 2.0 V | at most 1 uA | 0.519 uA | 0.437 uA | 0.646 uA | idle, TEG at 0 V, no load |
+| macro's store current at 2.0 V | at most 1 uA | 0.519 uA | 0.438 uA | 0.646 uA | idle, TEG at 0 V, no load |
+| trim SAR bench: failures / trims checked | 0 / at least 32 | 0 / 164 | | | sar, Icarus, around the model of the LDO and comparator |
+| trim SAR: unknown outputs after reset | 0 | 0 | | | sar, Icarus |
+| SAR flow: setup slack slow / fast | at least 0 ns | 28515 / 28516 ns | | | flow, stock OpenROAD, 5 % derate |
+| SAR flow: hold slack slow / fast | at least 0 ns | 0.490 / 0.116 ns | | | flow, stock OpenROAD, 5 % derate |
+| SAR flow: detailed-route violations | 0 | 0 | | | flow |
 
 The cells marked * are not from the sign-off: the cold start from rest is held at tt in
 CI, and `make coldstarts` ran it at ss_cold and ff_hot on the same netlists at commit
-1f88e65 (doc/coldstart-corners.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA, most of
-it the clamp above its knee, which is meant to conduct there. The crossings of the ranges
-(slow and hot, fast and cold, fast and hot at a 2.0 V store, passives against transistors)
-were run outside CI with `make crossings` (doc/crossings.md): EN's fall reads 1.770 V at
-the fast, hot corner with high resistors and capacitors, below its 1.8 V bound, and one
-start-up point printed no figure at the slow corner with low passives; both are listed in `signoff/pending` (doc/notes/crossings.md). Each bench's
-CPU time is in doc/ci-time.md. The LDO core's layout (21,599 um2) passes the kit's DRC and LVS:
+54b2039 (doc/coldstart-corners.md). The model's cold start reads 3 to 8 % longer than the
+transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA,
+most of it the clamp above its knee, which is meant to conduct there. The four planted
+faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding
+one cycle early, and one finger of the LDO's input pair on the wrong net in the layout)
+were each caught by the sign-off's faults check. The crossings of the ranges (slow and hot,
+fast and cold, fast and hot at a 2.0 V store, passives against transistors) were run
+outside CI with `make crossings` at commit 26adb81 and met all 95 rows printed
+(doc/crossings.md). Each bench's time in CI is in doc/ci-time.md. The LDO core's layout
+(21,599 um2) passes the kit's DRC and LVS:
 
 ![aloteg_ldo layout](doc/aloteg_ldo_layout.png)
 
@@ -85,9 +99,8 @@ CPU time is in doc/ci-time.md. The LDO core's layout (21,599 um2) passes the kit
 - `make test` passes the tests and is what `.ci/run` calls: it builds the SAR for
   co-simulation and the LDO core's GDS (`make layout`), runs the unit tests of the
   project's own measurement code, runs `signoff run` whole on every configuration in
-  `signoff/` side by side, and prints `signoff/pending`. It takes about 18 minutes on
-  8 cores.
-
+  `signoff/` side by side, and prints `signoff/pending`. It took 15 minutes on
+  8 cores (880 s at commit 2f16539).
 - `make plots` draws the datasheet's curves from fresh bench runs at tt (about
   6 minutes), and `make datasheet COMMIT=... COMMAND=...` writes its measured corners from
   the last `signoff run` of both configurations.
