@@ -40,8 +40,8 @@ in ``signoff/pending`` with its figure.
      - high
      - D2's gate biased from a 1:20 replica so that its channel conducts first. D1 is a
        diode-connected PMOS whose n-well a bulk switch holds at the higher of X and OUT,
-       because the kit's isolated-p-well diodes stop ngspice here (doc/notes); the
-       isolated-p-well NMOS stays listed in signoff/pending.
+       because the kit's isolated-p-well diodes stop ngspice here; the plan's
+       isolated-p-well NMOS is not built (doc/notes/well-diodes-stop-ngspice.md).
      - harvest bench: ``d2_junction_share``, ``d1_well_share``
    * - R4
      - C1 loads the tank while the diodes conduct, so f falls to about 125 kHz; a
@@ -56,15 +56,15 @@ in ``signoff/pending`` with its figure.
      - A MOS-stack sense against a bias current, with gain, drives a wide NMOS shunt;
        a plain stack backs it up when the bias is dead.
      - clamp bench (``clamp_250ua``, ``clamp_leak_2v``); surplus bench
-       (``surplus_store``). Open: the first-cut sense is a PMOS stack, so the knee still
-       moves with the corners (3.72 V at 250 uA at ss_cold, 377 nA at 2.0 V at ff_hot);
-       both rows are in signoff/pending.
+       (``surplus_store``). The first-cut PMOS-stack sense moved with the corners
+       (3.72 V at 250 uA at ss_cold); the sense is now referenced to VREF (R17), 3.51
+       to 3.52 V at 250 uA and 11 to 23 nA at 2.0 V.
    * - R6
      - At 150 mV GATE swings 6 to 9 V peak against the native device's 5.5 V rating.
      - high
      - A GATE limiter of back-to-back diode stacks in isolated wells, knee 4.5 to 5 V.
-     - surplus bench (``surplus_gate_peak``). Open: 4.76 V at tt but 5.16 V at ss_cold,
-       listed in signoff/pending.
+     - surplus bench (``surplus_gate_peak``): 3.78 to 4.58 V over the corners with
+       the limiter's stacks in their own wells (doc/notes/limiter-wells.md).
    * - R7
      - The plan's own arithmetic: crossover 25 to 60 kHz, not 1 kHz; R_ota under
        30 Mohm; runs left out of the CI count.

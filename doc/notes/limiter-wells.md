@@ -7,4 +7,7 @@ peak less a diode drop.
 
 At W 80 um the limiter let GATE reach 5.30 V at 150 mV (surplus bench, tt). W 400 um on
 all seven devices gives 4.77 V at tt. At ss_cold it still reaches 5.16 V, so the knee
-needs another device in the positive stack (listed in signoff/pending).
+needs another device in the positive stack.
+
+This was mended later by putting the stack's bottom two devices in wells on their own
+sources: 4.58 V at ss_cold (doc/notes/harvest-at-the-corners.md).
