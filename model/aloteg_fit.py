@@ -180,11 +180,6 @@ def fit_norton(points, floor=0.05e-6):
     return {"i_sc0": i_sc0, "i_sc1": i_sc1, "g0": g0, "g1": g1, "rms": float(np.sqrt(np.mean(residual ** 2)))}
 
 
-def norton_current(fit, emf, v_store):
-    """The fitted harvest current, never negative: the doubler cannot take charge back."""
-    return max(0.0, fit["i_sc0"] + fit["i_sc1"] * emf - (fit["g0"] + fit["g1"] * emf) * v_store)
-
-
 def error_pct(model, transistor):
     """Model against transistors, in % of the transistor figure."""
     if not transistor > 0:

@@ -99,9 +99,6 @@ def test_norton_fit_known_answer():
     assert found["i_sc1"] == pytest.approx(639e-6, rel=1e-6)
     assert found["g0"] == pytest.approx(-1.26e-6, rel=1e-6)
     assert found["g1"] == pytest.approx(100.9e-6, rel=1e-6)
-    # at 50 mV the conductance is 3.785 uA/V and the current at 2.0 V 14.68 uA
-    assert fit.norton_current(found, 0.05, 2.0) == pytest.approx(14.68e-6, rel=1e-4)
-    assert fit.norton_current(found, 0.025, 10.0) == 0.0
 
 
 def test_norton_fit_leaves_out_points_that_carry_nothing():
