@@ -95,7 +95,8 @@ outside CI with `make crossings` at commit 26adb81 and met all 95 rows printed
 - `make sim` runs the main job: the whole-circuit cold start at 50 mV EMF at the typical
   corner, every analog block as transistors, and prints its figures. It takes about
   5 minutes on one core and prints a progress line for every simulated millisecond (store
-  and VOUT), then the figures (t_rail 6.25 ms at commit dcc6499).
+  and VOUT), then the figures (t_rail 6.25 ms at commit dcc6499, schematic blocks with the
+  extracted LDO core).
 - `make test` passes the tests and is what `.ci/run` calls: it builds the SAR for
   co-simulation and the LDO core's GDS (`make layout`), runs the unit tests of the
   project's own measurement code, runs `signoff run` whole on every configuration in

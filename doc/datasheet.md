@@ -65,6 +65,10 @@ capacitor, the transformer (Lp 7.5 uH with 85 mohm, Ls 75 mH with 300 ohm, k = 0
 
 ## Operating modes
 
+The figures in this section are typical (tt) values from the full sign-off at commit 2f16539,
+simulated on the schematic blocks with the extracted LDO core. The measured corners below give
+each row at every corner.
+
 **Cold start.** From rest (store and rail at 0 V), the EMF reaches the primary through the
 TEG's 8 ohm and the input capacitor, and the tank rings up within about 0.1 ms. The doubler
 charges the store while the bias starts. EN stays low, and the pass gate stays at VSTORE,
