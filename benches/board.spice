@@ -1,7 +1,7 @@
 * aloteg board: everything outside the macro, written once for every bench.
-* Global parameters that a bench (or signoff's `at`) sets: emf, vdd, vtest, iload.
+* Global parameters that a bench (or signoff's `at`) sets: emf, vdd, vtest, iload, vref.
 * Defaults here let a deck run by hand; a later .param wins.
-.param emf=0.05 iload=0 vtest=1.8
+.param emf=0.05 iload=0 vtest=1.8 vref=1.0
 
 * ---------------------------------------------------------------- TEG, Cin, transformer
 * TEG: EMF behind 8 ohm (13.7 mV/C skin-to-air element). "From rest": the EMF steps
@@ -56,9 +56,10 @@ Lout  o2 VSS 1n
 .ends board_out
 
 * ---------------------------------------------------------------- reference
-* VREF 1.0 V from the host behind 10 kohm, with a 1 us rise from t = 0.
+* VREF {vref} (1.0 V) from the host behind 10 kohm, with a 1 us rise from t = 0. At
+* vref = 0 it stands for a host reference that runs from the rail and so is not up yet.
 .subckt board_vref VREF VSS
-Vref  vr VSS dc 1.0 pwl(0 0 1u 1.0)
+Vref  vr VSS dc {vref} pwl(0 0 1u {vref})
 Rref  vr VREF 10k
 Cpad  VREF VSS 1p
 .ends board_vref
@@ -84,10 +85,16 @@ Cclk  CLK VSS 2p
 .ends board_clock
 
 * ---------------------------------------------------------------- load
-* The rail's steady load: a current sink of {iload}, in parallel with 5 pF of wiring.
-* (The load-step bench drives its own step with 1 us edges.)
+* The rail's steady load: a sink of {iload}, in parallel with 5 pF of wiring. It acts like
+* a MOS current sink, which draws its full current only above about 0.1 V and none at 0 V,
+* so it never pulls VOUT below ground while the LDO is off. Iload only sets the level
+* (1 V per A across Rlevel), so a bench can still alter @i.xload.iload[dc]; at 1.1 V and
+* above the tanh is 1 to the last digit. (The load-step bench drives its own step with
+* 1 us edges.)
 .subckt board_load VOUT VSS
-Iload VOUT VSS dc {iload}
+Iload VSS lev dc {iload}
+Rlevel lev VSS 1
+Bsink VOUT VSS I = v(lev)*tanh(v(VOUT)/50m)
 Cwl   VOUT VSS 5p
 .ends board_load
 

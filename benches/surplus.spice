@@ -2,7 +2,7 @@ surplus: 150 mV EMF into a free store held only by the clamp
 .include $ROOT/benches/board.spice
 .include $ROOT/cells/aloteg.spice
 .include $ROOT/cells/aloteg_reg.spice
-.param emf=0.15
+.param emf=0.15 vref=1.0
 
 * board
 xteg  gate drn 0 board_teg
@@ -20,6 +20,7 @@ xmac gate drn vstore vout vref vtest vddt cmp sar0 sar1 sar2 sar3 sar4
 .option reltol=1e-3 klu
 .tran 20n 12m 0 80n uic
 
+.csparam vrefc={vref}
 .control
 set num_threads=1
 
@@ -28,7 +29,8 @@ set num_threads=1
 * the slice before), and GATE's peak no higher than in the slice before (within 2 mV).
 * The store reaches the clamp only after the LDO has charged VOUT, 6 to 9 ms at 150 mV,
 * and 12 ms is the limit. The store's own ripple at the clamp is 10 to 20 mV, one pump
-* cycle's charge on 22 nF.
+* cycle's charge on 22 nF. With VREF at 0 the LDO holds VOUT at 0 and only the backstop
+* holds the store, so the rail's condition is dropped there.
 let tslice = 0.25e-3
 let tlimit = 12e-3
 let tnow = 1e-3
@@ -58,6 +60,9 @@ while settled = 0
     let peak = -wn
   end
   let railok = (vlo gt 1.104)*(vhi lt 1.296)*(vhi - vlo lt 0.005)
+  if vrefc < 0.5
+    let railok = (vhi lt 0.1)
+  end
   let storeok = (sx - sn lt 0.05)*(abs(sx - prevtop) lt 0.002)*(abs(sn - prevbottom) lt 0.002)
   let gateok = (peak lt prevpeak + 0.002)*(wx gt -100)*(sx gt -100)
   if railok*storeok*gateok > 0

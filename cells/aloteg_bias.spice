@@ -5,15 +5,21 @@
 * Every device that sets EN's threshold is large (W/L as before, L 20): the threshold holds
 * n Ut ln 8 times RD/RB times 0.8, so the core's mismatch reaches it amplified about 12
 * times, and at L 4 the ten fixed-seed samples spread EN's fall from 1.55 to 2.01 V.
-* MN1 unit NMOS diode, weak inversion at 20 nA, 500 um2
-xmn1  nb nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 nf=1 ad=12.5 as=12.5 pd=51 ps=51
-* MN2 8x the unit: n Ut ln 8 across RB
-xmn2  pb nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=20 nf=2 ad=50 as=100 pd=202 ps=404
+* MN1 NMOS diode, weak inversion at 20 nA: two 50/20 in series, W/L 1.25 on 2000 um2
+xmn1a nb nb x1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+xmn1b x1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+* MN2 8x MN1 in the same two-high stack: n Ut ln 8 across RB
+xmn2a pb nb x2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=400 l=20 nf=16 ad=100 as=112.5 pd=432 ps=459
+xmn2b x2 nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=400 l=20 nf=16 ad=100 as=112.5 pd=432 ps=459
 * RB about 4.4 Mohm sets 20 nA a branch at tt
 xrb   rs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=4700
 * PMOS mirror, Vsg near 0.9 V at 20 nA leaves headroom at a 1.8 V store
-xmp3  pb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
-xmp4  nb pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
+* MP3 and MP4 each two 100/20 in series, W/L 2.5 on 4000 um2: their match sets the
+* core current that EN's threshold carries
+xmp3a pb pb p3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=2 ad=25 as=50 pd=102 ps=204
+xmp3b p3 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=2 ad=25 as=50 pd=102 ps=204
+xmp4a nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=2 ad=25 as=50 pd=102 ps=204
+xmp4b p4 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 nf=2 ad=25 as=50 pd=102 ps=204
 
 * outputs, 1:1 copies of MP3 (20 nA each)
 xmp5  IB_LDO pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=50 l=20 nf=1 ad=25 as=25 pd=101 ps=101
@@ -46,9 +52,14 @@ xrd   a h VSS sky130_fd_pr__res_high_po w=0.35 l=75500
 xrh   h b VSS sky130_fd_pr__res_high_po w=0.35 l=20000
 xmnh  h EN b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * MNS copy of MN1, limits the chain to the core current
-xmns  b nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 nf=1 ad=12.5 as=12.5 pd=51 ps=51
-* MNC half of MN1
-xmnc  et nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=20 nf=1 ad=6.25 as=6.25 pd=26 ps=26
+xmnsa b nb xs VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+xmnsb xs nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+* MNC half of MN1: four 50/20 in series, 4000 um2, since its match to MN1 sets most of
+* the fall's spread
+xmnca et nb c1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+xmncb c1 nb c2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+xmncc c2 nb c3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
+xmncd c3 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=20 nf=2 ad=12.5 as=25 pd=52 ps=104
 * CET 200 fF holds et low against the chain's displacement current on a harvest-speed
 * ramp, and through the kick at a 1 V store, where the inverters are below their supply
 * range at ss_cold (50 fF let EN pulse high there); a ramp of 10 us still trips it early

@@ -7,24 +7,24 @@ xmib  IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps
 * tail 10 nA (2 units)
 xmt   tl IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=8 ps=8
 * excess sink on SN, 20 nA (4 units): the shunt stays off until the cube beats it
-xmx   SN IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps=16
+xmx   SN IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=8 ad=8 as=8 pd=32 ps=32
 * cube reference, 5 nA (1 unit) into PR
 xmr   pr IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
 
 * store divider
 * Three identical PMOS diodes, each in its own well, carry one current and so put tap at
 * exactly a third of the store at any current. W/L 0.42/20 keeps them under 1 nA at 2.0 V.
-xd3   d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd2   tap tap d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xd1   VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xd3   d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
+xd2   tap tap d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
+xd1   VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
 
 * input pair against VREF
 * MSW cuts the tail while VREF is 0, so without a reference only the backstop conducts.
 xmsw  tp VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
 * M2 is 72 units of M1, which puts the knee about nUt ln 72 above VREF on tap, 3.24 to
 * 3.26 V on the store over the corners. L 4 keeps DIBL out of that offset.
-xm1   n3 tap tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xm2   r2 VREF tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=72 l=4 nf=72 ad=36 as=36 pd=216 ps=216
+xm1   n3 tap tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=12 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xm2   r2 VREF tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=228 l=12 nf=76 ad=114 as=114 pd=532 ps=532
 * M2's drain two diodes down, so it starves before M1's three and M1 can never take the
 * tail at a low store, and a VREF edge does not couple into the store through M2
 xr1   r1 r1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4 ad=2 as=2 pd=8 ps=8
@@ -34,16 +34,16 @@ xr2   r2 r2 r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4 ad=2 as=2 pd=8 ps=8
 * PMOS unit w=1 l=2, each in its own well. Q1 to Q3 carry M1's current I1, Q4 and Q5 the
 * reference Ir, so Q6 (22 units) carries 22 I1^3 / Ir^2. The cube undoes the divider's
 * third, and I1 is exponential in tap, so Q6 is exponential in the whole store.
-xq1   n1 n1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xq2   n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xq3   n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xq4   e4 n3 m1 m1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xq5   e5 m1 m2 m2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xq1   n1 n1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xq2   n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xq3   n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xq4   e4 n3 m1 m1 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xq5   e5 m1 m2 m2 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xq6   SN m2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=22 ad=11 as=11 pd=66 ps=66
 * Ir 0.5 nA: PMOS unit w=1 l=4, PR 10 units against one unit each for J1 and J2
-xpr   pr pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=10 ad=5 as=5 pd=30 ps=30
-xj1   m1 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xj2   m2 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xpr   pr pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=30 l=12 nf=10 ad=15 as=15 pd=70 ps=70
+xj1   m1 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=12 nf=2 ad=1.5 as=3 pd=7 ps=14
+xj2   m2 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=12 nf=2 ad=1.5 as=3 pd=7 ps=14
 * Q4 and Q5 sink through IB copies. Without IB they stop pulling m1 and m2 down, which
 * would otherwise leave Q6 on with a dead bias.
 xe4   e4 IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
