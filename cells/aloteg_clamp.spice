@@ -6,14 +6,16 @@
 xmib  IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps=16
 * tail 10 nA (2 units)
 xmt   tl IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=8 ps=8
-* excess sink on SN, 20 nA (4 units): the shunt stays off until the cube beats it
-xmx   SN IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=8 ad=8 as=8 pd=32 ps=32
+* excess sink on SN, 30 nA (6 units): the shunt stays off until the cube beats it. More
+* sink narrows the cube's span from 1 to 250 uA but raises the loop gain at the knee.
+xmx   SN IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 nf=6 ad=6 as=6 pd=24 ps=24
 * cube reference, 5 nA (1 unit) into PR
 xmr   pr IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
 
 * store divider
 * Three identical PMOS diodes, each in its own well, carry one current and so put tap at
-* exactly a third of the store at any current. W/L 0.42/20 keeps them under 1 nA at 2.0 V.
+* exactly a third of the store at any current. 1.68/20, four times the first area for
+* matching, still draws only a few nA at 2.0 V.
 xd3   d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
 xd2   tap tap d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
 xd1   VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
@@ -21,29 +23,33 @@ xd1   VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0
 * input pair against VREF
 * MSW cuts the tail while VREF is 0, so without a reference only the backstop conducts.
 xmsw  tp VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
-* M2 is 72 units of M1, which puts the knee about nUt ln 72 above VREF on tap, 3.24 to
-* 3.26 V on the store over the corners. L 4 keeps DIBL out of that offset.
+* M2 is 44 units of M1, which sets the knee near 3.28 V on the store at every corner.
+* Units of 3/12 (nine times the first 1/4): the pair's offset reaches the store three
+* times over, so its area sets most of the knee's spread over mismatch.
 xm1   n3 tap tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=12 nf=1 ad=1.5 as=1.5 pd=7 ps=7
-xm2   r2 VREF tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=228 l=12 nf=76 ad=114 as=114 pd=532 ps=532
+xm2   r2 VREF tp VSS sky130_fd_pr__nfet_g5v0d10v5 w=132 l=12 nf=44 ad=66 as=66 pd=308 ps=308
 * M2's drain two diodes down, so it starves before M1's three and M1 can never take the
 * tail at a low store, and a VREF edge does not couple into the store through M2
 xr1   r1 r1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4 ad=2 as=2 pd=8 ps=8
 xr2   r2 r2 r1 r1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=4 ad=2 as=2 pd=8 ps=8
 
 * translinear cube
-* PMOS unit w=1 l=2, each in its own well. Q1 to Q3 carry M1's current I1, Q4 and Q5 the
-* reference Ir, so Q6 (22 units) carries 22 I1^3 / Ir^2. The cube undoes the divider's
-* third, and I1 is exponential in tap, so Q6 is exponential in the whole store.
+* PMOS unit w=3 l=6 (nine times the first 1/2), each in its own well. Q1 to Q3 carry M1's
+* current I1, Q4 and Q5 the reference Ir, so Q6 carries 22 I1^3 / Ir^2 (22 units of 1/2).
+* The cube undoes the divider's third, and I1 is exponential in tap, so Q6 is exponential
+* in the whole store. Q6 stays small because its gate is m2's load: drawn in 3/6 units it
+* put m2's pole under the loop's crossover (33 deg of margin at 250 uA).
 xq1   n1 n1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xq2   n2 n2 n1 n1 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xq3   n3 n3 n2 n2 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xq4   e4 n3 m1 m1 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xq5   e5 m1 m2 m2 sky130_fd_pr__pfet_g5v0d10v5 w=3 l=6 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xq6   SN m2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=22 l=2 nf=22 ad=11 as=11 pd=66 ps=66
-* Ir 0.5 nA: PMOS unit w=1 l=4, PR 10 units against one unit each for J1 and J2
+* Ir 2 nA: PMOS unit w=3 l=12, PR 10 units against four units each for J1 and J2. The
+* larger Ir keeps m1 and m2 fast enough for 50 deg at 1 uA at ss_cold.
 xpr   pr pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=30 l=12 nf=10 ad=15 as=15 pd=70 ps=70
-xj1   m1 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=12 nf=2 ad=1.5 as=3 pd=7 ps=14
-xj2   m2 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=12 nf=2 ad=1.5 as=3 pd=7 ps=14
+xj1   m1 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=4 ad=3 as=6 pd=14 ps=28
+xj2   m2 pr VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12 nf=4 ad=3 as=6 pd=14 ps=28
 * Q4 and Q5 sink through IB copies. Without IB they stop pulling m1 and m2 down, which
 * would otherwise leave Q6 on with a dead bias.
 xe4   e4 IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1 as=1 pd=4 ps=4
@@ -53,17 +59,19 @@ xcm1  m1 VSTORE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcm2  m2 VSTORE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * shunt
-* MSH is 700 MD's (W/L 700 at L 0.5): 0.36 uA into MD is 250 uA. The shunt's gate
-* stays small, so SN's pole is far above the store loop's crossover even at 1 uA.
-xmd   SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.25 as=0.25 pd=2 ps=2
+* MSH is W/L 700 against MD's 3: a few hundred nA into MD is 250 uA. The shunt's gate
+* stays small, so SN's pole is far above the store loop's crossover even at 1 uA. MD at
+* 0.5/0.5 spread the 250 uA point by 28 mV over mismatch; at L 1 it mirrors with more
+* gain than at L 0.5, and W 3 brings the loop gain at the knee back down.
+xmd   SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xmsh  VSTORE SN ss VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=0.5 nf=35 ad=175 as=175 pd=420 ps=420
-* RS about 230 ohm halves the loop gain at 250 uA, for 60 deg of margin there, and costs
-* 0.1 V of clamp voltage at 250 uA; at 1 uA it does nothing
-xrs   ss VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4
+* RS about 115 ohm lowers the loop gain at 250 uA (75 deg of margin or more there) and
+* costs about 30 mV of clamp voltage at 250 uA; at 1 uA it does nothing
+xrs   ss VSS VSS sky130_fd_pr__res_high_po w=11.46 l=4
 
 * backstop
-* Four PMOS diodes into SN, for a store with no VREF. They must beat the 20 nA excess
-* sink, so the clamp takes 1 uA from about 3.7 V (ff_hot) to 4.7 V (ss_cold).
+* Four PMOS diodes into SN, for a store with no VREF. They must beat the 30 nA excess
+* sink before the shunt conducts.
 xb1   b1 b1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xb2   b2 b2 b1 b1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xb3   b3 b3 b2 b2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
