@@ -29,11 +29,11 @@ xclp   VSTORE VSS ib_clp VREF aloteg_clamp
 + v(xreg.xbias.bg)={vdd} v(xreg.xbias.enb)=0 v(xreg.en)={vdd}
 + v(VOUT)=1.2 v(xreg.xldo.g)={vdd-0.7} v(xreg.xldo.tail)=0.3 v(xreg.xldo.d1)={vdd-0.9}
 + v(xreg.xldo.fb)=1.0
-.nodeset v(xclp.tap)={vdd/3} v(xclp.d2)={2*vdd/3} v(xclp.tp)=0.38 v(xclp.tl)=0.33
-+ v(xclp.n1)={vdd-0.74} v(xclp.n2)={max(vdd-1.47,0.1)} v(xclp.n3)={max(vdd-2.21,0.1)}
-+ v(xclp.m1)={max(vdd-1.43,0.1)} v(xclp.m2)={vdd-0.65} v(xclp.pr)={vdd-0.83} v(xclp.sn)=0.3
-+ v(xclp.r1)={vdd-0.75} v(xclp.r2)={max(vdd-1.51,0.1)} v(xclp.b1)={vdd-0.82}
-+ v(xclp.b2)={max(vdd-1.65,0.1)} v(xclp.b3)={max(vdd-2.47,0.1)}
+.nodeset v(xclp.tap)={vdd/3} v(xclp.d2)={2*vdd/3} v(xclp.tp)=0.33 v(xclp.tl)=0.29
++ v(xclp.n1)={vdd-0.89} v(xclp.n2)={max(vdd-1.77,0.1)} v(xclp.n3)={max(vdd-2.66,0.1)}
++ v(xclp.m1)={max(vdd-1.75,0.1)} v(xclp.m2)={vdd-0.85} v(xclp.pr)={vdd-0.87} v(xclp.sn)=0.67
++ v(xclp.r1)={vdd-0.85} v(xclp.r2)={max(vdd-1.7,0.1)} v(xclp.b1)={vdd-0.71}
++ v(xclp.b2)={max(vdd-1.4,0.1)} v(xclp.b3)={max(vdd-2.08,0.1)}
 
 .save v(VSTORE) v(xreg.en) v(VOUT) v(xreg.xbias.rs) v(xreg.xbias.nb)
 

@@ -3,7 +3,10 @@ Design review
 
 The plan was read by reviewers who had no part in it, in three rounds (R1 to R7, R8 to R12,
 R13 to R16). The first landed circuit, its waveforms and the plan revised for it were then
-reviewed twice more (R17 to R24, R25 to R29). Each line below is one fault they showed, with its failing case worked from
+reviewed twice more (R17 to R24, R25 to R29). The signed-off macro was reviewed with 30
+mismatch samples of its threshold blocks (R30 to R35), and the plan beyond the
+specification by hand calculation (R36 to R41; R36 to R39 belong to the self-referenced
+mode and power good, which are not built yet). Each line below is one fault they showed, with its failing case worked from
 the plan, how severe it is, the fix now in the design, and the bench, row or run that
 covers it. Rows named here stand in ``signoff/aloteg.toml``; a row that is not met yet is
 in ``signoff/pending`` with its figure.
@@ -226,6 +229,59 @@ in ``signoff/pending`` with its figure.
      - medium
      - The locked row lists tt, ss_cold and ff_hot.
      - ``ldo_untrimmed`` in ``signoff/aloteg_ldo.toml``
+   * - R30
+     - The clamp's knee spreads 38 to 39 mV (one sigma) over mismatch; 3 of 30 samples
+       fall below 3.2 V at each corner.
+     - high
+     - The pair, the cube's units and mirrors, and the shunt's mirror diode drawn larger;
+       excess sink, cube reference and pair ratio re-set for the knee's mean
+       (doc/notes/clamp-over-mismatch.md). The clamp is not drawn yet (pending).
+     - ``clamp_knee``, ``clamp_250ua`` over 10 samples and their 3sigma twins, every
+       corner
+   * - R31
+     - EN's fall spreads 33 to 34 mV over mismatch, 1.785 to 1.958 V against 1.8 to
+       1.95 V.
+     - high
+     - Not fixed. Three attempts with larger stacked devices met the rows on the 10 ms
+       ramp but moved the static fall above 2.0 V through the detector's delay; the
+       signed-off detector stays (doc/notes/en-over-mismatch.md). Listed in pending.
+     - ``en_rise``, ``en_fall`` over 10 samples and their 3sigma twins, every corner
+   * - R32
+     - With VREF at 0 only the backstop holds the store, and no bench started VREF late.
+     - high
+     - The datasheet requires VREF from a supply that is up before the rail, valid from a
+       1.6 V store. The surplus bench takes VREF at 0 (``vref``); the free store at
+       150 mV then settles well below 5.0 V, held by the clamp's cube.
+     - ``backstop_store``, every corner
+   * - R33
+     - The board's ideal current sink drives VOUT to -0.65 V before the LDO opens, and a
+       cold start loaded from t = 0 never reaches the rail.
+     - medium
+     - The board's load draws its current only above about 0.1 V (a tanh of VOUT over
+       50 mV), like a MOS sink, and reads the same as before at the rail.
+     - ``coldstart_loaded`` (10 uA from t = 0, tt)
+   * - R34
+     - The trim comparator's offset had no row.
+     - medium
+     - An offset bench ramps INP up and down about VTEST near 1.2 V at the corner's VDDT
+       and takes the mean of the two trips.
+     - ``trimcmp_offset`` (3sigma over 10 samples, every corner)
+   * - R35
+     - The plan's harvest facts were out of date (f, surplus current).
+     - low
+     - The datasheet gives the measured values.
+     - harvest and surplus benches
+   * - R40
+     - The mismatch targets ignored the spread of the corners' means.
+     - medium
+     - The 3sigma twins run at every corner, so each corner's own mean counts.
+     - the 3sigma twins above
+   * - R41
+     - Smaller findings: a 100 ms store ramp for the bias's start-up, among others that
+       belong to the self-referenced mode.
+     - low
+     - The start-up bench runs a 100 ms ramp.
+     - ``bias_startup_slow``
 
 Start-up of the bias was checked once by hand: in a scratch copy with the start-up device
 (MK) removed, the start-up bench printed ``iref_err_pct = 99.977`` at vdd 2.0 V and tramp
