@@ -94,3 +94,18 @@ def test_datasheet_without_markers_fails(tmp_path):
                            "--datasheet", str(sheet), str(CASES / "values.csv")], capture_output=True, text=True)
     assert done.returncode != 0
     assert sheet.read_text() == "# no markers\n"
+
+
+def test_three_sigma_bounds(tmp_path):
+    # both bounds count, in either order
+    done, text = generate(tmp_path, CASES / "threesigma.csv")
+    assert done.returncode == 0, done.stderr
+    rows = table(text)
+    assert rows["clamp_knee_3sigma"][1:4] == ["3.234", "**3.19, missed**", "not run"]
+    assert rows["en_fall_3sigma"][1:4] == ["**1.97, missed**", "not run", "not run"]
+
+
+@pytest.mark.parametrize("name", ["threesigma_wrong_row.csv", "threesigma_three.csv"])
+def test_three_sigma_garbled(tmp_path, name):
+    done, _ = generate(tmp_path, CASES / name)
+    assert done.returncode != 0

@@ -80,6 +80,9 @@ def points_per_corner(row):
     count = 1
     for value in row.get("at", {}).values():
         count *= len(value) if isinstance(value, list) else 1
+    if row.get("statistic") == "3sigma":
+        # the mean less and the mean plus three standard deviations, once per condition
+        return count * 2
     return count * max(row.get("samples", 0), 1)
 
 
@@ -113,14 +116,22 @@ def read_values(paths, rows, corners):
                 raise InputError(f"{where}: unit {unit!r}, the row's is {rows[name].get('unit', '')!r}")
             if netlist not in NETLISTS:
                 raise InputError(f"{where}: netlist {netlist!r} is none of {', '.join(sorted(NETLISTS))}")
-            corner = point.split(" ")[0]
+            statistic = re.fullmatch(r"(.*), 3sigma of (\d+) samples", point)
+            if (statistic is not None) != (rows[name].get("statistic") == "3sigma"):
+                raise InputError(f"{where}: {point!r} does not fit the row's statistic")
+            base = statistic.group(1) if statistic else point
+            corner = base.split(" ")[0]
             if corner not in corners:
                 raise InputError(f"{where}: corner {corner!r} is none of {', '.join(corners)}")
-            check_conditions(where, rows[name], point)
+            check_conditions(where, rows[name], base)
             bucket = found.setdefault(name, {}).setdefault(corner, {})
-            if point in bucket:
+            key = point
+            if statistic:
+                # a 3sigma row gives its two bounds under one point, lower first
+                key = (point, "low") if (point, "low") not in bucket else (point, "high")
+            if key in bucket:
                 raise InputError(f"{where}: {name} at {point} is given twice")
-            bucket[point] = value
+            bucket[key] = value
     return found
 
 
