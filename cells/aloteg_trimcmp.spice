@@ -33,16 +33,4 @@ xmp_cs2  o1   db   VDDT VDDT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 nf=1 ad=2 as=
 xmn_out  OUT  o1   VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3  $ minimum, edge of a few ns into the SAR
 xmp_out  OUT  o1   VDDT VDDT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5    $ twice the NMOS for mobility
 
-* wire loads
-cw_ibd  ibd  VSS 4f
-cw_tail tail VSS 2f
-cw_da   da   VSS 3f
-cw_db   db   VSS 3f
-cw_ld1  ld1  VSS 0.5f
-cw_ld2  ld2  VSS 0.5f
-cw_ld3  ld3  VSS 0.5f
-cw_mr1  mr1  VSS 0.5f
-cw_mr2  mr2  VSS 0.5f
-cw_mr3  mr3  VSS 0.5f
-cw_o1   o1   VSS 2f
 .ends aloteg_trimcmp
