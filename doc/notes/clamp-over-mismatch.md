@@ -23,9 +23,11 @@ divider. These runs were made with `signoff sim signoff/aloteg.toml clamp --corn
    at 1 uA), so its width brings the gain back. RS went from about 230 to 115 ohm, which
    gives back 30 mV at 250 uA and leaves 75 deg or more there.
 
-Result (clamp bench, 10 samples, schematic): knee 3.234 V (ss_cold) and 3.238 V (tt) at
-the mean less three sigma, 250 uA at 3.54 V (ss_cold) at the mean plus three sigma,
-1 uA margin 57 to 64 deg. The ff_hot figures are in the datasheet's corner table.
+Result (clamp bench, 10 samples, schematic, `signoff sim` at each corner): the knee at the
+mean less three sigma is 3.238 / 3.234 / 3.240 V (tt / ss_cold / ff_hot), the 250 uA point
+at the mean plus three sigma 3.51 / 3.54 / 3.49 V, and the smallest phase margin 57 / 64 /
+76 deg. The corners' knee means are 3.278 / 3.274 / 3.276 V, inside the 3.26 V and 23 mV
+that architecture 8.1 asks.
 
 With VREF at 0 and a free store at 150 mV, the store no longer climbs to the backstop: it
 settles near 3.0 V at ss_cold and 4.1 V at ff_hot (surplus bench, `--at vref=0`), because
