@@ -75,7 +75,8 @@ plots: rtl layout
 #   make datasheet COMMIT=<sha> COMMAND="<the command that ran it>"
 datasheet:
 	$(PYTHON) doc/plots/corners.py --commit $(COMMIT) --command "$(COMMAND)" \
-	  build/signoff/aloteg/spec/values.csv build/signoff/aloteg_ldo/spec/values.csv
+	  build/signoff/aloteg/spec/values.csv build/signoff/aloteg_ldo/spec/values.csv \
+	  build/signoff/aloteg_trimcmp/spec/values.csv
 
 pending:
 	@echo "---- signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending

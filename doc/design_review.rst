@@ -264,8 +264,9 @@ in ``signoff/pending`` with its figure.
      - The trim comparator's offset had no row.
      - medium
      - An offset bench ramps INP up and down about VTEST near 1.2 V at the corner's VDDT
-       and takes the mean of the two trips.
-     - ``trimcmp_offset`` (3sigma over 10 samples, every corner)
+       and takes the mean of the two trips. The comparator is drawn (cross-quad pair).
+     - ``trimcmp_offset`` (3sigma over 10 samples, every corner); its twin on the
+       extracted comparator alone in ``signoff/aloteg_trimcmp.toml``
    * - R35
      - The plan's harvest facts were out of date (f, surplus current).
      - low
