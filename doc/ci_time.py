@@ -44,7 +44,7 @@ def document(tables, commit, seconds):
         "# CI time",
         "",
         f"`.ci/run` on a clean clone of commit {commit}, on this machine's 8 cores, took {seconds} s",
-        f"({seconds / 60:.1f} minutes) from start to finish, and both configurations ran side by side.",
+        f"({seconds / 60:.1f} minutes) from start to finish, and every configuration in signoff/ ran side by side.",
         "The table gives each bench's wall time in that run, read by doc/ci_time.py (which wrote",
         "this file) from the run folders that `signoff run` left: the time from writing a run's deck",
         "or command line to the last write in its folder. Every deck run is one ngspice process on",
