@@ -25,10 +25,12 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
 ## Results
 
 The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
-2f16539 (`signoff run` on both configurations), which ended SIGNOFF PASS for
-`signoff/aloteg.toml` and for `signoff/aloteg_ldo.toml`. Every analog block is simulated at
-transistor level: the LDO core from the netlist extracted from its drawn layout, every other
-block from its schematic with estimated wire loads. The cold-start rows marked "model" come
+3350353 (`signoff run` on the three configurations in 25 minutes on 8 cores), which ended
+SIGNOFF PASS for `signoff/aloteg_ldo.toml` and `signoff/aloteg_trimcmp.toml` and SIGNOFF
+OPEN for `signoff/aloteg.toml`: 48 of its 50 rows are met, and the two EN's-fall rows over
+mismatch are missed and listed in `signoff/pending` (doc/notes/en-over-mismatch.md). Every analog block is simulated at
+transistor level: the LDO core and the trim comparator from the netlists extracted from
+their drawn layouts, every other block from its schematic with estimated wire loads. The cold-start rows marked "model" come
 from the real-number SystemVerilog model, whose parameters the model bench fits to
 transistor runs of the blocks at the same corner. Each cell gives the worst figure at that
 corner (tt: 27 C; ss_cold: 0 C, res and cap high; ff_hot: 70 C, res and cap low), over the
@@ -48,27 +50,32 @@ main curves.
 | stretch: store to 2.0 V at 25 mV (model) | at most 20 ms | 9.39 ms | | | model |
 | stretch: cold start within 10 ms (model) | at most 10 ms | 6.56 ms | | | model |
 | rail untrimmed | at most 8 % | 1.63 % | 1.60 % | 1.70 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
-| rail trimmed | at most 2 % | 1.01 % | 0.95 % | 1.05 % | rail, code found at 27 C, held on FUSE0..4 |
+| rail trimmed | at most 2 % | 1.10 % | 0.86 % | 1.15 % | rail, code found at 27 C, held on FUSE0..4 |
 | LDO alone, untrimmed | at most 8 % | 2.97 % | 2.91 % | 3.06 % | ldo (aloteg_ldo.toml), 20 nA bias |
 | trim code error | at most 1 code | 0 | 0 | 0 | trim, SAR in Icarus through d_cosim |
 | load step droop, 10 uA in 1 us | at most 40 mV | 13.0 mV | 12.1 mV | 14.7 mV | loadstep, 2.0 and 3.3 V |
 | LDO phase margin | at least 50 deg | 85.2 deg | 84.2 deg | 86.2 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
 | phase margin 40 mV above EN's fall | at least 50 deg | 86.4 deg | 85.5 deg | 87.0 deg | stablow, 10 uA |
-| EN rise / fall | above 2.02 V / 1.8 to 1.95 V | 2.297 / 1.892 V | 2.287 / 1.904 V | 2.298 / 1.868 V | startup, 10 ms ramp |
-| bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us and 10 ms |
+| EN rise, every sample / mean less 3 sigma | above 2.02 V | 2.195 / 2.151 V | 2.186 / 2.142 V | 2.198 / 2.154 V | startup, 10 ms ramp, 10 samples |
+| EN fall, every sample | 1.8 to 1.95 V | 1.807 V | 1.817 V | **1.785 V, missed** | startup, 10 ms ramp, 10 samples |
+| EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.770** / 1.972 V | 1.779 / **1.987 V** | **1.748** / 1.945 V | startup, 10 ms ramp, 10 samples (missed, pending) |
+| bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us, 10 ms and 100 ms |
+| trim comparator offset, mean less 3 sigma (worst side) | within 3 mV | -1.71 mV | -2.00 mV | -1.39 mV | offset, extracted comparator, 10 samples |
 | largest ladder step | at most 0.8 % | 0.718 % | 0.718 % | 0.718 % | ladder, 5 uA |
 | ladder span below / above | at least 8 % | 8.74 / 9.86 % | 8.74 / 9.86 % | 8.74 / 9.86 % | ladder, 5 uA |
-| clamp knee (1 uA) | at least 3.2 V | 3.250 V | 3.260 V | 3.237 V | clamp |
-| clamp at 250 uA | at most 3.6 V | 3.508 V | 3.518 V | 3.506 V | clamp |
-| clamp at 2.0 V / on a ramp from rest | at most 30 nA | 13.6 / 14.6 nA | 11.4 / 12.2 nA | 23.0 / 24.1 nA | clamp |
-| clamp phase margin, 1 to 250 uA | at least 50 deg | 61.8 deg | 60.0 deg | 63.0 deg | clamp |
+| clamp knee (1 uA), every sample / mean less 3 sigma | at least 3.2 V | 3.241 / 3.217 V | 3.237 / 3.213 V | 3.245 / 3.222 V | clamp, 10 samples |
+| clamp at 250 uA, every sample / mean plus 3 sigma | at most 3.6 V | 3.489 / 3.502 V | 3.519 / 3.534 V | 3.470 / 3.481 V | clamp, 10 samples |
+| clamp at 2.0 V / on a ramp from rest | at most 30 nA | 14.9 / 15.5 nA | 12.1 / 13.4 nA | 24.6 / 24.8 nA | clamp |
+| clamp phase margin, 1 to 250 uA | at least 50 deg | 55.4 deg | 62.6 deg | 77.1 deg | clamp |
+| free store with VREF at 0, 150 mV | at most 5.0 V | 3.28 V | 2.99 V | 4.06 V | surplus, VREF 0 |
 | GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.30 V | 4.58 / 3.32 V | 3.78 / 3.28 V | surplus |
 | whole-circuit cold start, 50 mV | at most 20 ms | 6.25 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
+| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.69 ms | | | system, load from rest |
 | VOUT peak in the cold start | at most 1.23 V | 1.2075 V | 1.2067 V * | 1.2088 V * | system, from rest |
 | VOUT error 5 ms after 1.14 V | at most 2 % | 0.62 % | 0.56 % * | 0.74 % * | system, from rest |
 | VOUT error, store starting at 3.0 V | at most 8 % | 0.62 % | 0.56 % | 0.74 % | system, store0 3.0 V |
 | idle current | at most 1 uA | 0.430 uA | | | idle, 3.3 V, no load |
-| macro's store current at 2.0 V | at most 1 uA | 0.519 uA | 0.438 uA | 0.646 uA | idle, TEG at 0 V, no load |
+| macro's store current at 2.0 V | at most 1 uA | 0.520 uA | 0.438 uA | 0.646 uA | idle, TEG at 0 V, no load |
 | trim SAR bench: failures / trims checked | 0 / at least 32 | 0 / 164 | | | sar, Icarus, around the model of the LDO and comparator |
 | trim SAR: unknown outputs after reset | 0 | 0 | | | sar, Icarus |
 | SAR flow: setup slack slow / fast | at least 0 ns | 28515 / 28516 ns | | | flow, stock OpenROAD, 5 % derate |
@@ -79,14 +86,18 @@ The cells marked * are not from the sign-off: the cold start from rest is held a
 CI, and `make coldstarts` ran it at ss_cold and ff_hot on the same netlists at commit
 54b2039 (doc/coldstart-corners.md). The model's cold start reads 3 to 8 % longer than the
 transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA,
-most of it the clamp above its knee, which is meant to conduct there. The four planted
+most of it the clamp above its knee, which is meant to conduct there. The five planted
 faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding
-one cycle early, and one finger of the LDO's input pair on the wrong net in the layout)
-were each caught by the sign-off's faults check. The crossings of the ranges (slow and hot,
+one cycle early, one finger of the LDO's input pair on the wrong net in the layout, and one
+device of the comparator's mirror stack with its gate on the wrong net in its layout) were
+each caught by the sign-off's faults check. The crossings of the ranges (slow and hot,
 fast and cold, fast and hot at a 2.0 V store, passives against transistors) were run
 outside CI with `make crossings` at commit 26adb81 and met all 95 rows printed
-(doc/crossings.md). Each bench's time in CI is in doc/ci-time.md. The LDO core's layout
-(21,599 um2) passes the kit's DRC and LVS:
+(doc/crossings.md) and not repeated for the resized clamp. Each bench's time in CI is in
+doc/ci-time.md. The cells marked * and the 2f16539 figures of the rows not changed since
+(harvest, model, stab, loadstep, ladder, SAR, flow) are as before. The LDO core's layout
+(21,599 um2) and the trim comparator's (34,658 um2, doc/datasheet.md) pass the kit's DRC
+and LVS; the clamp and the bias are not drawn yet:
 
 ![aloteg_ldo layout](doc/aloteg_ldo_layout.png)
 
@@ -98,7 +109,7 @@ outside CI with `make crossings` at commit 26adb81 and met all 95 rows printed
   and VOUT), then the figures (t_rail 6.25 ms at commit dcc6499, schematic blocks with the
   extracted LDO core).
 - `make test` passes the tests and is what `.ci/run` calls: it builds the SAR for
-  co-simulation and the LDO core's GDS (`make layout`), runs the unit tests of the
+  co-simulation and the drawn blocks' GDS (`make layout`), runs the unit tests of the
   project's own measurement code, runs `signoff run` whole on every configuration in
   `signoff/` side by side, and prints `signoff/pending`. It took 15 minutes on
   8 cores (880 s at commit 2f16539).
@@ -117,7 +128,7 @@ signed off yet.
 | path | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE subcircuits; `aloteg_reg.spice` wires the regulator and `aloteg.spice` the macro |
-| `layout/` | the Magic script that draws the LDO core from the kit's generators |
+| `layout/` | the Magic scripts that draw the LDO core and the trim comparator from the kit's generators, and the wire and via procedures they share (`layout/lib/`) |
 | `benches/` | ngspice testbenches; `board.spice` holds the parts outside the macro, `instore.*` the descent into the EN-high state |
 | `crossings/` | the configuration and scripts for the runs outside CI |
 | `rtl/` | the trim SAR in SystemVerilog |

@@ -23,11 +23,13 @@ divider. These runs were made with `signoff sim signoff/aloteg.toml clamp --corn
    at 1 uA), so its width brings the gain back. RS went from about 230 to 115 ohm, which
    gives back 30 mV at 250 uA and leaves 75 deg or more there.
 
-Result (clamp bench, 10 samples, schematic, `signoff sim` at each corner): the knee at the
-mean less three sigma is 3.238 / 3.234 / 3.240 V (tt / ss_cold / ff_hot), the 250 uA point
-at the mean plus three sigma 3.51 / 3.54 / 3.49 V, and the smallest phase margin 57 / 64 /
-76 deg. The corners' knee means are 3.278 / 3.274 / 3.276 V, inside the 3.26 V and 23 mV
-that architecture 8.1 asks.
+Result (clamp bench, 10 samples, schematic): `.ci/run` on a clean clone of commit
+3350353 reads the knee at the mean less three sigma as 3.217 / 3.213 / 3.222 V (tt /
+ss_cold / ff_hot), the 250 uA point at the mean plus three sigma as 3.502 / 3.534 /
+3.481 V, and the smallest phase margin as 55 / 63 / 77 deg. The scratch runs above, made
+with the larger EN detector of doc/notes/en-over-mismatch.md in the clamp bench's bias,
+read about 20 mV higher on the knee, because the bias's devices change the order of the
+mismatch draws.
 
 With VREF at 0 and a free store at 150 mV, the store no longer climbs to the backstop: it
 settles near 3.0 V at ss_cold and 4.1 V at ff_hot (surplus bench, `--at vref=0`), because
