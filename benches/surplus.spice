@@ -29,8 +29,8 @@ set num_threads=1
 * the slice before), and GATE's peak no higher than in the slice before (within 2 mV).
 * The store reaches the clamp only after the LDO has charged VOUT, 6 to 9 ms at 150 mV,
 * and 12 ms is the limit. The store's own ripple at the clamp is 10 to 20 mV, one pump
-* cycle's charge on 22 nF. With VREF at 0 the LDO holds VOUT at 0 and only the backstop
-* holds the store, so the rail's condition is dropped there and the limit is 30 ms: at
+* cycle's charge on 22 nF. With VREF at 0 the LDO holds VOUT at 0 and only the clamp
+* without its reference holds the store, so the rail's condition is dropped there and the limit is 30 ms: at
 * ss_cold the store creeps up for more than 12 ms.
 let tslice = 0.25e-3
 let tlimit = 12e-3

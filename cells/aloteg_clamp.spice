@@ -21,7 +21,8 @@ xd2   tap tap d2 d2 sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.8
 xd1   VSS VSS tap tap sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=20 nf=1 ad=0.84 as=0.84 pd=3.4 ps=3.4
 
 * input pair against VREF
-* MSW cuts the tail while VREF is 0, so without a reference only the backstop conducts.
+* MSW cuts the tail while VREF is 0. The cube can still conduct then, through its
+* followers, so with VREF at 0 a free store settles at 3.0 to 4.1 V over the corners.
 xmsw  tp VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1 ad=5 as=5 pd=21 ps=21
 * M2 is 44 units of M1, which sets the knee near 3.28 V on the store at every corner.
 * Units of 3/12 (nine times the first 1/4): the pair's offset reaches the store three

@@ -41,3 +41,6 @@ Not run: the clamp's rows have no mismatch samples, and its knee rests on small 
 (M1 is 1/4, the cube's units 1/2), whose threshold mismatch reaches the store about three
 times over through the divider. Its 40 mV margin over the 3.2 V knee row has not been
 checked against mismatch.
+
+Both were taken up later: doc/notes/clamp-over-mismatch.md has the clamp's rows over 10
+samples and the store with VREF at 0.
