@@ -39,7 +39,7 @@ unit:
 # drawn cells: one Magic script each, from the kit's device generators
 layout: $(LAYOUTS)
 
-build/%.gds: layout/%.tcl layout/lib/wires.tcl | build
+build/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) | build
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/$*.magic.log 2>&1 \
 	 || { tail -n 20 build/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }

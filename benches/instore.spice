@@ -22,6 +22,7 @@ xstore VSTORE VSS board_store
 * the clamp (xclp in every bench that includes this file), near its knee at vtop
 .param nc_tap={vtop/3} nc_d2={2*vtop/3} nc_tp=0.33 nc_tl=0.29 nc_n1={vtop-0.89} nc_n2={vtop-1.77} nc_n3={vtop-2.66} nc_m1={vtop-1.75}
 + nc_m2={vtop-0.85} nc_pr={vtop-0.87} nc_sn=0.67 nc_r1={vtop-0.85} nc_r2={vtop-1.7} nc_b1={vtop-0.71} nc_b2={vtop-1.4} nc_b3={vtop-2.08}
++ nc_e4=0.02 nc_e5=0.02 nc_ss=0
 .nodeset v(xreg.xbias.pb)={ns_pb} v(xreg.xbias.nb)={ns_nb} v(xreg.xbias.rs)={ns_rs}
 + v(xreg.xbias.su)={ns_su} v(xreg.xbias.et)={ns_et} v(xreg.xbias.st)={ns_st}
 + v(xreg.xbias.bg)={ns_bg} v(xreg.xbias.enb)={ns_enb} v(xreg.xbias.n1)={ns_n1}
@@ -32,12 +33,14 @@ xstore VSTORE VSS board_store
 .nodeset v(xclp.tap)={nc_tap} v(xclp.d2)={nc_d2} v(xclp.tp)={nc_tp} v(xclp.tl)={nc_tl} v(xclp.n1)={nc_n1} v(xclp.n2)={nc_n2}
 + v(xclp.n3)={nc_n3} v(xclp.m1)={nc_m1} v(xclp.m2)={nc_m2} v(xclp.pr)={nc_pr} v(xclp.sn)={nc_sn} v(xclp.r1)={nc_r1}
 + v(xclp.r2)={nc_r2} v(xclp.b1)={nc_b1} v(xclp.b2)={nc_b2} v(xclp.b3)={nc_b3}
++ v(xclp.e4)={nc_e4} v(xclp.e5)={nc_e5} v(xclp.ss)={nc_ss}
 .save v(VSTORE) v(VOUT) v(xreg.en) v(xreg.xbias.pb) v(xreg.xbias.nb) v(xreg.xbias.rs)
 .save v(xreg.xbias.su) v(xreg.xbias.et) v(xreg.xbias.st) v(xreg.xbias.bg) v(xreg.xbias.enb)
 .save v(xreg.xbias.n1) v(xreg.xbias.h) v(xreg.xbias.a) v(xreg.xbias.b) v(xreg.xbias.eb)
 .save v(xreg.xldo.g)
 .save v(xreg.xldo.tail) v(xreg.xldo.d1) v(xreg.xldo.fb) v(xreg.xldo.ps)
 .save v(xclp.tap) v(xclp.d2) v(xclp.tp) v(xclp.tl) v(xclp.n1) v(xclp.n2) v(xclp.n3) v(xclp.m1) v(xclp.m2) v(xclp.pr) v(xclp.sn) v(xclp.r1) v(xclp.r2) v(xclp.b1) v(xclp.b2) v(xclp.b3)
+.save v(xclp.e4) v(xclp.e5) v(xclp.ss)
 * The operating points start from a partial nodeset (the bias, EN, the LDO and the clamp), and at a
 * 3.3 V store the default 100 iterations ran out before the trim select's latches settled.
 .option itl1=2000

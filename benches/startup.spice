@@ -34,6 +34,7 @@ xclp   VSTORE VSS ib_clp VREF aloteg_clamp
 + v(xclp.m1)={max(vdd-1.75,0.1)} v(xclp.m2)={vdd-0.85} v(xclp.pr)={vdd-0.87} v(xclp.sn)=0.67
 + v(xclp.r1)={vdd-0.85} v(xclp.r2)={max(vdd-1.7,0.1)} v(xclp.b1)={vdd-0.71}
 + v(xclp.b2)={max(vdd-1.4,0.1)} v(xclp.b3)={max(vdd-2.08,0.1)}
++ v(xclp.e4)=0.02 v(xclp.e5)=0.02 v(xclp.ss)=0
 
 .save v(VSTORE) v(xreg.en) v(VOUT) v(xreg.xbias.rs) v(xreg.xbias.nb)
 

@@ -66,8 +66,8 @@ xcm2  m2 VSTORE sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * gain than at L 0.5, and W 3 brings the loop gain at the knee back down.
 xmd   SN SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xmsh  VSTORE SN ss VSS sky130_fd_pr__nfet_g5v0d10v5 w=350 l=0.5 nf=35 ad=175 as=175 pd=420 ps=420
-* RS about 115 ohm lowers the loop gain at 250 uA (75 deg of margin or more there) and
-* costs about 30 mV of clamp voltage at 250 uA; at 1 uA it does nothing
+* RS about 150 ohm (its contacts included) lowers the loop gain at 250 uA (75 deg of margin or more there) and
+* costs about 40 mV of clamp voltage at 250 uA; at 1 uA it does nothing
 xrs   ss VSS VSS sky130_fd_pr__res_high_po w=11.46 l=4
 
 * backstop
@@ -78,25 +78,4 @@ xb2   b2 b2 b1 b1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 p
 xb3   b3 b3 b2 b2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xb4   SN SN b3 b3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 
-* wire loads, about 0.1 fF/um
-cw_ib  IB  VSS 3f
-cw_tl  tl  VSS 2f
-cw_tp  tp  VSS 3f
-cw_tap tap VSS 3f
-cw_d2  d2  VSS 2f
-cw_r1  r1  VSS 2f
-cw_r2  r2  VSS 3f
-cw_n1  n1  VSS 2f
-cw_n2  n2  VSS 2f
-cw_n3  n3  VSS 3f
-cw_m1  m1  VSS 2f
-cw_m2  m2  VSS 3f
-cw_e4  e4  VSS 2f
-cw_e5  e5  VSS 2f
-cw_pr  pr  VSS 3f
-cw_sn  SN  VSS 20f
-cw_ss  ss  VSS 20f
-cw_b1  b1  VSS 2f
-cw_b2  b2  VSS 2f
-cw_b3  b3  VSS 2f
 .ends aloteg_clamp
