@@ -39,9 +39,13 @@ unit:
 # drawn cells: one Magic script each, from the kit's device generators
 layout: $(LAYOUTS)
 
+# Magic exits 0 after a Tcl error in the script, so its log is read too, and the old GDS
+# goes first so that a failed script can't leave it standing
 build/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) | build
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/$*.magic.log 2>&1 \
 	 || { tail -n 20 build/$*.magic.log; exit 1; }
+	@if grep -q '^Error' build/$*.magic.log; then grep '^Error' build/$*.magic.log; rm -f $@; exit 1; fi
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # Every configuration in signoff/ runs at once, each with its own log. signoff's last line
@@ -76,7 +80,8 @@ plots: rtl layout
 datasheet:
 	$(PYTHON) doc/plots/corners.py --commit $(COMMIT) --command "$(COMMAND)" \
 	  build/signoff/aloteg/spec/values.csv build/signoff/aloteg_ldo/spec/values.csv \
-	  build/signoff/aloteg_trimcmp/spec/values.csv
+	  build/signoff/aloteg_trimcmp/spec/values.csv build/signoff/aloteg_clamp/spec/values.csv \
+	  build/signoff/aloteg_bias/spec/values.csv
 
 pending:
 	@echo "---- signoff/pending: figures not yet met and parts not yet built"; cat signoff/pending

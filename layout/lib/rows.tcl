@@ -8,6 +8,9 @@
 
 set rows_pitch 0.8
 set rows_risers {}
+# nets kept apart from every other: first in each channel and at the left, each with a gap
+set quiet_nets {}
+set rows_gap 3.2
 
 # a MOS row: items are {name type w l d g s} or {gap um}; dummies have d, g and s on VSS.
 # A PMOS whose body (its source) differs from the last one's gets its own well, 2.5 um
@@ -29,6 +32,12 @@ proc mos_row {row type_of_row y_top x0 items} {
         set yc [expr {$y_top - $w/2.0 - $bare}]
         mos $name $type $w $l [expr {$x+$half}] $yc 0 1
         set bottom [expr {min($bottom, [ring_bottom $name])}]
+        # a narrow device's gate pad comes within 0.14 um of the strips' via pads: those
+        # pads move 0.1 um up along their strips
+        if {$w < 0.8} {
+            global pin
+            foreach side {s d} { lset pin($name,$side) 1 [expr {$yc + 0.1}] }
+        }
         if {$d eq "VSS" && $g eq "VSS" && $s eq "VSS"} {
             strip_to_ring $name s top
             strip_to_ring $name d top
@@ -63,9 +72,17 @@ proc extra_pin {row x y net layer {bottom ""}} {
 # Returns the channel's lowest edge.
 proc channel {row} {
     global row_pins row_bottom rows_pitch track_y net_channels
+    global quiet_nets rows_gap
     set nets [lsort -unique [lmap p $row_pins($row) {lindex $p 2}]]
     set y [expr {$row_bottom($row) - 0.9}]
-    foreach net $nets {
+    set quiet [lmap net $quiet_nets {expr {$net in $nets ? $net : [continue]}}]
+    set rest [lmap net $nets {expr {$net in $quiet_nets ? [continue] : $net}}]
+    foreach net $quiet {
+        set track_y($row,$net) $y
+        lappend net_channels($net) $row
+        set y [expr {$y - $rows_pitch - $rows_gap}]
+    }
+    foreach net $rest {
         set track_y($row,$net) $y
         lappend net_channels($net) $row
         set y [expr {$y - $rows_pitch}]
@@ -76,13 +93,18 @@ proc channel {row} {
 # draw every stub and track; nets in more than one channel (and VSS) get a riser at the left
 proc wire_rows {rows x_left} {
     global row_pins track_y net_channels rows_pitch riser_x row_type row_top
-    set k 0
-    foreach net [lsort [array names net_channels]] {
+    global quiet_nets rows_gap
+    set x [expr {$x_left - 1.0}]
+    set all [lsort [array names net_channels]]
+    set quiet [lmap net $quiet_nets {expr {$net in $all ? $net : [continue]}}]
+    set rest [lmap net $all {expr {$net in $quiet_nets ? [continue] : $net}}]
+    foreach net [concat $quiet $rest] {
         if {[llength $net_channels($net)] > 1 || $net eq "VSS"} {
-            set riser_x($net) [expr {$x_left - 1.0 - $k*$rows_pitch}]
-            incr k
+            set riser_x($net) $x
+            set x [expr {$x - $rows_pitch - ($net in $quiet ? $rows_gap : 0)}]
         }
     }
+    set k [expr {round(($x_left - 1.0 - $x)/$rows_pitch)}]
     if {![info exists riser_x(VSS)]} {
         set riser_x(VSS) [expr {$x_left - 1.0 - $k*$rows_pitch}]
     }
@@ -139,4 +161,29 @@ proc name_track {net {port 0}} {
         foreach p $row_pins($row) { if {[lindex $p 2] eq $net} { set x [lindex $p 0]; break } }
         name_net $net metal3 $x $track_y($row,$net) $port
     }
+}
+
+# a MIM capacitor (w by l, lower-left of its bottom plate at x, y) as a row's block: the top
+# plate reaches a drop 2.2 um above the plates on metal 4 and 3 (capm.11 asks 1.34 um from
+# unrelated metal 3), the bottom plate a via 2 beside the top plate. Returns its right edge.
+proc mim_cap {row name w l top bottom x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    set yt [expr {$y + $l + 2.4}]
+    rect metal4 [expr {$x+1.4}] [expr {$y+$l-0.5}] [expr {$x+2.0}] [expr {$yt+0.2}]
+    rect metal3 [expr {$x+1.5}] [expr {$yt-0.2}] [expr {$x+2.9}] [expr {$yt+0.2}]
+    rect via3 [expr {$x+1.54}] [expr {$yt-0.16}] [expr {$x+1.86}] [expr {$yt+0.16}]
+    extra_pin $row [expr {$x+2.7}] $yt $top m2
+    extra_pin $row [expr {$x+$w+1.1}] [expr {$y+1.7}] $bottom m2 [expr {$y-0.8}]
+    return [expr {$x + $w + 1.86}]
+}
+
+# a row of blocks that are not MOS (resistor arrays, capacitors), hung from y
+proc block_row {row y} {
+    global row_type row_top row_bottom row_pins row_right
+    set row_type($row) b
+    set row_top($row) $y
+    set row_bottom($row) $y
+    set row_pins($row) {}
+    set row_right($row) 0
 }

@@ -1,0 +1,35 @@
+# Drawing the clamp and the bias
+
+Both blocks are placed by table: `layout/lib/rows.tcl` hangs each row of unit devices from
+one ring-top line, gives every net of a row one metal 3 track in the channel below it, and
+joins a net of several channels with a metal 2 riser at the left. `make layout` writes
+build/aloteg_clamp.gds and build/aloteg_bias.gds in a few seconds each. Problems met on
+the way, with what fixed them:
+
+- MIM plates and metal 3: the first top-plate drop sat 1.0 um above the capacitor, under
+  capm.11's 1.34 um, and the channel's top track 0.8 um under the bottom plate. The drop
+  now sits 2.2 um above and the channel 1.5 um below.
+- A 0.32 um via 3 painted as 0.2 um left both MIM top plates unconnected (LVS: two extra
+  nets); Magic wants the contact drawn with its enclosure.
+- Narrow devices (0.42 um): the gate pad's via came within 0.14 um of the strips' via
+  pads on metal 1 and 2; those pads move 0.1 um up along their strips.
+- The bias's long resistors as chains of 99.97 um bars summed to 1.0% less length than
+  the schematic's (LVS compares within 1%, after series merging): a bar's ends add 963.5
+  ohm, so equal resistance means less length. Bars of about 200 um halve the shortfall to
+  0.5% (RD 370 and RH 98 bars of 203.09 um, RB 24 of 194.91 um).
+- With the clamp extracted, the start-up bench's on-state operating point at 3.3 V failed
+  at tt in some runs (the core's resistor at -0.22 V) under the sign-off's ngspice set-up
+  (ngbehavior=hsa); the same deck converged without it. The clamp's e4, e5 and ss join the
+  nodeset in the start-up and in-store benches.
+- The first drawn bias ran the start-up bench 9 times slower than the schematic (178
+  against 20 s at tt) and put EN's fall 57 mV lower (1.836 against 1.893 V). Removing the
+  extracted capacitances net by net showed et's track beside enb's (7.8 fF) closing a loop
+  from EN back into the comparison node: the detector chattered at its trip. et, a, h and
+  b now keep 3.2 um from every other track and riser (27.7 s).
+- et's wiring still adds about 100 fF to CET's 200 fF, which delays the trip on a falling
+  store (another 28 mV). CET is drawn 7.2 x 7.2 (about 100 fF), so et carries about 200 fF
+  as before; EN's fall at tt on the 10 ms ramp is then 1.872 V, 21 mV under the schematic's,
+  the rest coming from the mirror gates' wiring (pb, nb).
+- The Makefile's GDS rule read Magic's exit status only, and Magic exits 0 after a Tcl
+  error, so an old GDS stood after a failed script. The rule now removes the GDS first and
+  fails on an Error line in the log.
