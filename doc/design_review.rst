@@ -235,9 +235,10 @@ in ``signoff/pending`` with its figure.
      - high
      - The pair, the cube's units and mirrors, and the shunt's mirror diode drawn larger;
        excess sink, cube reference and pair ratio re-set for the knee's mean
-       (doc/notes/clamp-over-mismatch.md). The clamp is not drawn yet (pending).
+       (doc/notes/clamp-over-mismatch.md). Then drawn (``layout/aloteg_clamp.tcl``),
+       and every row simulates the extracted clamp.
      - ``clamp_knee``, ``clamp_250ua`` over 10 samples and their 3sigma twins, every
-       corner
+       corner; ``clamp_knee_extracted`` in ``signoff/aloteg_clamp.toml``
    * - R31
      - EN's fall spreads 33 to 34 mV over mismatch, 1.785 to 1.958 V against 1.8 to
        1.95 V.
@@ -245,7 +246,10 @@ in ``signoff/pending`` with its figure.
      - Not fixed. Three attempts with larger stacked devices met the rows on the 10 ms
        ramp but moved the static fall above 2.0 V through the detector's delay; the
        signed-off detector stays (doc/notes/en-over-mismatch.md). Listed in pending.
-     - ``en_rise``, ``en_fall`` over 10 samples and their 3sigma twins, every corner
+       The bias is drawn (``layout/aloteg_bias.tcl``); its wiring lowers the fall on the
+       ramp by about 21 mV at tt (doc/notes/clamp-and-bias-layout.md).
+     - ``en_rise``, ``en_fall`` over 10 samples and their 3sigma twins, every corner;
+       ``en_fall_extracted`` in ``signoff/aloteg_bias.toml``
    * - R32
      - With VREF at 0 only the backstop holds the store, and no bench started VREF late.
      - high

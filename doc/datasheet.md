@@ -8,10 +8,10 @@ the store, a self-biased reference, a shunt clamp and an LDO make the 1.2 V rail
 external 47 nF capacitor. The rail is trimmed once on the tester by a five-bit successive
 approximation (SAR) controller, and the code is then held in the host's fuses.
 
-The macro is SKY130 at transistor level. The LDO core (`aloteg_ldo`) and the trim
-comparator (`aloteg_trimcmp`) are drawn, and every simulation of them uses the netlists
-extracted from their layouts. The other blocks are hand-written schematics with estimated
-wire loads.
+The macro is SKY130 at transistor level. The clamp (`aloteg_clamp`), the bias
+(`aloteg_bias`), the LDO core (`aloteg_ldo`) and the trim comparator (`aloteg_trimcmp`) are
+drawn, and every simulation of them uses the netlists extracted from their layouts. The
+other blocks are hand-written schematics with estimated wire loads.
 
 ## Functions
 
@@ -19,8 +19,8 @@ wire loads.
 |---|---|
 | oscillator (`aloteg_osc`) | Native NMOS switch on the transformer's primary (drain on DRN). Its loop gain at Vgs = 0 is well above one, so the tank starts from the EMF's own edge with no supply. A limiter of back-to-back diode stacks keeps GATE's peak below 5 V, inside the native device's 5.5 V rating. |
 | doubler (`aloteg_doubler`) | C1 (60 pF MIM) from GATE to the pump node, D2 from VSS to the pump node and D1 from the pump node to VSTORE. D1 is a diode-connected PMOS whose n-well a bulk switch holds at the higher of its two terminals. |
-| clamp (`aloteg_clamp`) | Shunt on VSTORE. A third of the store is compared with VREF, so the knee sits near 3.28 V at every corner and the store stays below 3.6 V while the clamp sinks 250 uA. A plain diode stack is the backstop while the bias is dead. |
-| bias (`aloteg_bias`) | Weak-inversion beta multiplier with a start-up that draws no standing current, three sourced 20 nA outputs (LDO, comparator, clamp), and EN: a hysteretic store detector ANDed with bias-good. |
+| clamp (`aloteg_clamp`, drawn) | Shunt on VSTORE. A third of the store is compared with VREF, so the knee sits near 3.28 V at every corner and the store stays below 3.6 V while the clamp sinks 250 uA. A plain diode stack is the backstop while the bias is dead. |
+| bias (`aloteg_bias`, drawn) | Weak-inversion beta multiplier with a start-up that draws no standing current, three sourced 20 nA outputs (LDO, comparator, clamp), and EN: a hysteretic store detector ANDed with bias-good. |
 | LDO (`aloteg_ldo`, drawn) | Single-stage OTA with a common-centroid NMOS input pair, PMOS pass device, and a res_high_po string with 32 taps near VREF that reaches the OTA's inverting input through a five-level NMOS switch tree. While EN is low a PMOS holds the pass gate at VSTORE. |
 | trim select (`aloteg_trimsel`) | Level shifters from the fuse bits (0 or VOUT) and from the SAR bits (0 or VDDT) to VSTORE. The SAR code is selected while VDDT is up, the fuse code otherwise. A weak pull-down holds a floating VDDT low. |
 | trim comparator (`aloteg_trimcmp`, drawn) | NMOS-input comparator on VDDT. CMP is high while VOUT is above VTEST. It draws nothing from VOUT while VDDT is 0. |
@@ -253,9 +253,13 @@ The drawn LDO core, 183.9 um by 117.5 um, rendered from build/aloteg_ldo.gds (`m
 |---|---|---|---|
 | LDO core (`aloteg_ldo`) | 21,599 um2 | `layout/aloteg_ldo.tcl` | `signoff/aloteg_ldo.toml` |
 | trim comparator (`aloteg_trimcmp`) | 34,658 um2 | `layout/aloteg_trimcmp.tcl` | `signoff/aloteg_trimcmp.toml` |
+| clamp (`aloteg_clamp`) | 30,133 um2 | `layout/aloteg_clamp.tcl` | `signoff/aloteg_clamp.toml` |
+| bias (`aloteg_bias`) | 183,290 um2 | `layout/aloteg_bias.tcl` | `signoff/aloteg_bias.toml` |
 
 Each block is placed from the kit's device generators by one Magic script, which shares
-only its wire and via procedures (`layout/lib/wires.tcl`). The areas are the bounding boxes
+only its wire and via procedures (`layout/lib/wires.tcl`); the clamp's and the bias's
+scripts also share a placer that sets unit devices in rows by table and wires them by net
+(`layout/lib/rows.tcl`). The areas are the bounding boxes
 that the sign-off's LVS check reports. The comparator's input pair is a cross-quad of four
 40/8 halves with a dummy at each end of both rows, and the load and mirror stacks are
 interleaved device by device. Its layout is not compacted: the eight 16/20 stack devices
@@ -266,10 +270,32 @@ sit in one row, which leaves most of the box empty.
 The trim comparator, 235.2 um by 147.3 um, rendered from build/aloteg_trimcmp.gds by
 `doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 54c6dfd.
 
+The clamp draws every multi-finger device as its unit devices, each in its own guard ring:
+M2's 44 units of 3/12 fill three rows with M1 at the centre of the middle one and a dummy at
+each row's ends; every PMOS sits in its own well on its source, so a well is shared only
+where the sources are one net. The bias is mostly resistor: RD, RH and RB are chains of
+high-resistance poly bars about 200 um long (492 bars), and every L 20 device is drawn as
+units of 12.5/20, the mirror's in a symmetric order and the detector's diode and copy
+interleaved. The detector's nets (et, a, h, b) keep 3.2 um from every other track and riser
+(doc/notes/clamp-and-bias-layout.md). Neither layout is compacted.
+
+![clamp layout](plots/clamp_layout.png)
+
+The clamp, 267.6 um by 112.6 um, rendered from build/aloteg_clamp.gds by
+`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 18ba055.
+
+![bias layout](plots/bias_layout.png)
+
+The bias, 454.1 um by 403.7 um, rendered from build/aloteg_bias.gds by
+`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit aa10849.
+
 ## Caveats
 
-- The clamp and the bias are not drawn yet. Their rows run on the schematics with
-  estimated wire loads, and their areas are not known.
+- The drawn bias's wiring lowers EN's fall on the 10 ms falling ramp by about 21 mV at tt
+  against the schematic (1.872 against 1.893 V without mismatch, start-up bench with a 10 us
+  rise, run outside the sign-off on the extracted and the schematic netlist): et's CET is drawn at half
+  its value so that its wiring makes up the rest, and the mirror gates' wiring accounts for
+  the remainder (doc/notes/clamp-and-bias-layout.md).
 - EN's falling threshold holds 1.8 to 1.95 V at every corner without mismatch, but over
   10 fixed-seed mismatch samples one sample falls to 1.785 V at ff_hot, and the mean less
   or plus three standard deviations leaves the window at every corner
