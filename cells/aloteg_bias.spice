@@ -49,12 +49,13 @@ xmnh  h EN b VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps
 xmns  b nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 nf=1 ad=12.5 as=12.5 pd=51 ps=51
 * MNC half of MN1
 xmnc  et nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12.5 l=20 nf=1 ad=6.25 as=6.25 pd=26 ps=26
-* et carries 200 fF in all: CET 7.2 x 7.2 (about 100 fF) and about 100 fF of its own wiring
-* in the drawn block (the extracted netlist has them; in the schematic CET stands alone).
-* The 200 fF hold et low against the chain's displacement current on a harvest-speed
+* CET 200 fF holds et low against the chain's displacement current on a harvest-speed
 * ramp, and through the kick at a 1 V store, where the inverters are below their supply
-* range at ss_cold (50 fF let EN pulse high there); a ramp of 10 us still trips it early
-xcet  et VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+* range at ss_cold (50 fF let EN pulse high there); a ramp of 10 us still trips it early.
+* The drawn block adds about 100 fF of et's own wiring, which lowers EN's fall on a falling
+* store; drawn at 100 fF, with the macro's rows on this schematic, EN's fall at ss_cold rose
+* to 1.964 V (doc/notes/clamp-and-bias-layout.md), so CET keeps its 200 fF.
+xcet  et VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * two inverters et -> eb -> st (st high above the threshold); long first PMOS limits the
 * crossing current while et moves slowly
 xmpi1 eb et VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84

@@ -109,12 +109,11 @@ bar_pin A xrb 25 rs
 set y [expr {[channel A] - 1.5}]
 
 # ---------------------------------------------------------------- capacitors
-# CSU (VSTORE to su), 10 x 10; CET (et to VSS), 7.2 x 7.2, et's wiring makes up the rest
-# of its 200 fF; CBG (bg to VSS), 5 x 5
+# CSU (VSTORE to su) and CET (et to VSS), 10 x 10; CBG (bg to VSS), 5 x 5
 block_row C $y
 set x [expr {$x0 + 10.0}]
 set x [expr {[mim_cap C xcsu 10 10 VSTORE su $x [expr {$y-14.8}]] + 4.0}]
-set x [expr {[mim_cap C xcet 7.2 7.2 et VSS $x [expr {$y-12.0}]] + 4.0}]
+set x [expr {[mim_cap C xcet 10 10 et VSS $x [expr {$y-14.8}]] + 4.0}]
 set x [expr {[mim_cap C xcbg 5 5 bg VSS $x [expr {$y-9.8}]] + 4.0}]
 set y [expr {[channel C] - 1.5}]
 

@@ -41,7 +41,7 @@ def test_known_answer(tmp_path):
     assert rows["en_fall"][1:4] == ["1.853", "**1.97, missed**", "**1.79, missed**"]
     assert rows["idle"][1:4] == ["0.43", "n/a", "n/a"]
     assert rows["ldo_untrimmed"][1:] == ["2.5, incomplete (2 of 40)", "not run", "not run", "extracted layout"]
-    assert rows["rail_trimmed"][4] == "schematic with aloteg_bias, aloteg_clamp, aloteg_ldo, aloteg_trimcmp extracted"
+    assert rows["rail_trimmed"][4] == "schematic with aloteg_ldo, aloteg_trimcmp extracted"
     assert rows["coldstart_50mv"] == ["at most 20 ms", "not run", "not run", "not run", "model"]
     assert rows["sar_bench"][4] == "logic (Icarus)"
     assert rows["flow_violations"][4] == "OpenROAD flow"

@@ -27,9 +27,20 @@ the way, with what fixed them:
   from EN back into the comparison node: the detector chattered at its trip. et, a, h and
   b now keep 3.2 um from every other track and riser (27.7 s).
 - et's wiring still adds about 100 fF to CET's 200 fF, which delays the trip on a falling
-  store (another 28 mV). CET is drawn 7.2 x 7.2 (about 100 fF), so et carries about 200 fF
-  as before; EN's fall at tt on the 10 ms ramp is then 1.872 V, 21 mV under the schematic's,
-  the rest coming from the mirror gates' wiring (pb, nb).
+  store (another 28 mV at tt). CET drawn at 7.2 x 7.2 (about 100 fF) brought the extracted
+  bias's fall back to 1.872 V (schematic 1.893 V), but the macro's rows run on the schematic
+  (below), where et then had 100 fF: EN's fall at ss_cold rose to 1.964 V, one sample of 10
+  above 1.95 V. CET keeps its 10 x 10, and the drawn bias's fall reads about 28 mV under the
+  schematic's.
 - The Makefile's GDS rule read Magic's exit status only, and Magic exits 0 after a Tcl
   error, so an old GDS stood after a failed script. The rule now removes the GDS first and
   fails on an Error line in the log.
+- With the clamp and the bias extracted in every bench of the macro, `.ci/run` on a clean
+  clone of b69e9b7 ran far past its 30 minutes (still running at 70 minutes; the surplus
+  bench's runs with VREF at 0 took over 15 minutes each). One rail run, timed on its own,
+  took 24 s with both blocks as schematics, 50 s with the clamp extracted and 83 s with
+  both; the bias's 504 res_high_po bars are each a nonlinear model (replaced by plain
+  resistors, the run took 23 s less), and the clamp is 163 unit devices against 30. Bars of
+  400 um (246 bars) gave no gain on the start-up bench. The macro's rows therefore run the
+  clamp and the bias as schematics, and their own configurations judge them extracted on
+  short benches (`benches/knee.spice`, `benches/detector.spice`); listed in signoff/pending.
