@@ -42,10 +42,12 @@ foreach {name top} {xcm1 m1 xcm2 m2} {
 set y [expr {[channel cap] - 1.5}]
 
 # ---------------------------------------------------------------- PMOS rows
-# P1: the cube reference PR (10 units of 3/12) with J1 and J2 (4 units each) spread
-# symmetrically among its units, one well on the store
+# P1: the cube reference PR (10 units of 3/12) with J1 and J2 (4 units each), one well on
+# the store. J1 and J2 sit together at the left, interleaved, next to the risers: m1 and m2
+# are the cube's slow nodes, and their tracks across the whole row cost the store loop
+# 4 deg of phase margin at 1 uA.
 set p1 {}
-foreach k {j1 pr j2 pr j1 pr pr j2 pr pr j2 pr pr j1 pr j2 pr j1} { lappend p1 $k }
+foreach k {j1 j2 j2 j1 j1 j2 j2 j1 pr pr pr pr pr pr pr pr pr pr} { lappend p1 $k }
 set items {}
 array set count {j1 0 j2 0 pr 0}
 foreach k $p1 {
@@ -64,22 +66,25 @@ set items [concat [units 22 xq6 p 1 2 SN m2 VSTORE] [units 4 xr1 p 1 2 r1 r1 VST
 mos_row P2 p $y $x0 $items
 set y [expr {[channel P2] - 1.5}]
 
-# P3: the store divider, the cube's five diodes and followers, R2 and the backstop stack;
-# each in its own well on its source
+# P3: the backstop stack (B4 first, on SN), the cube's followers and diodes, R2 and the
+# store divider; each in its own well on its source. SN and the cube's nodes start at the
+# left, next to their risers.
 set items [list \
-    {xd3 p 1.68 20 d2 d2 VSTORE} {xd2 p 1.68 20 tap tap d2} {xd1 p 1.68 20 VSS VSS tap} \
-    {xq1 p 3 6 n1 n1 VSTORE} {xq2 p 3 6 n2 n2 n1} {xq3 p 3 6 n3 n3 n2} \
-    {xq4 p 3 6 e4 n3 m1} {xq5 p 3 6 e5 m1 m2}]
+    {xb4 p 1 4 SN SN b3} {xb3 p 1 4 b3 b3 b2} {xb2 p 1 4 b2 b2 b1} {xb1 p 1 4 b1 b1 VSTORE} \
+    {xq5 p 3 6 e5 m1 m2} {xq4 p 3 6 e4 n3 m1} \
+    {xq3 p 3 6 n3 n3 n2} {xq2 p 3 6 n2 n2 n1} {xq1 p 3 6 n1 n1 VSTORE}]
 set items [concat $items [units 4 xr2 p 1 2 r2 r2 r1] [list \
-    {xb1 p 1 4 b1 b1 VSTORE} {xb2 p 1 4 b2 b2 b1} {xb3 p 1 4 b3 b3 b2} {xb4 p 1 4 SN SN b3}]]
+    {xd3 p 1.68 20 d2 d2 VSTORE} {xd2 p 1.68 20 tap tap d2} {xd1 p 1.68 20 VSS VSS tap}]]
 mos_row P3 p $y $x0 $items
 set y [expr {[channel P3] - 1.5}]
 
 # ---------------------------------------------------------------- NMOS rows
-# N1: the IB mirror's units (2/8) interleaved, then MD and MSW
-set n1 {}
+# N1: MD and the excess sink's six units first, on SN, next to its riser; then the IB
+# mirror's other units (2/8) and MSW. SN's wiring across the row cost 8 deg of the store
+# loop's phase margin at 1 uA.
+set n1 {{xmd n 3 1 SN SN VSS}}
 array set count {ib 0 t 0 x 0}
-foreach k {x ib t x ib x e4 r e5 x ib x t ib x} {
+foreach k {x x x x x x ib t ib e4 r e5 ib t ib} {
     switch $k {
         ib { lappend n1 [list xmib_$count(ib) n 2 8 IB IB VSS]; incr count(ib) }
         t  { lappend n1 [list xmt_$count(t) n 2 8 tl IB VSS]; incr count(t) }
@@ -89,7 +94,7 @@ foreach k {x ib t x ib x e4 r e5 x ib x t ib x} {
         e5 { lappend n1 {xe5 n 2 8 e5 IB VSS} }
     }
 }
-lappend n1 {xmd n 3 1 SN SN VSS} {xmsw n 10 1 tp VREF tl}
+lappend n1 {xmsw n 10 1 tp VREF tl}
 mos_row N1 n $y $x0 $n1
 set y [expr {[channel N1] - 1.5}]
 

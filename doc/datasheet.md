@@ -273,7 +273,9 @@ The trim comparator, 235.2 um by 147.3 um, rendered from build/aloteg_trimcmp.gd
 The clamp draws every multi-finger device as its unit devices, each in its own guard ring:
 M2's 44 units of 3/12 fill three rows with M1 at the centre of the middle one and a dummy at
 each row's ends; every PMOS sits in its own well on its source, so a well is shared only
-where the sources are one net. The bias is mostly resistor: RD, RH and RB are chains of
+where the sources are one net. The cube's slow nodes (m1, m2) and the shunt's gate SN start
+next to their risers; their wiring still costs the store loop phase margin at 1 uA (see
+the caveats). The bias is mostly resistor: RD, RH and RB are chains of
 high-resistance poly bars about 200 um long (492 bars), and every L 20 device is drawn as
 units of 12.5/20, the mirror's in a symmetric order and the detector's diode and copy
 interleaved. The detector's nets (et, a, h, b) keep 3.2 um from every other track and riser
@@ -282,7 +284,8 @@ interleaved. The detector's nets (et, a, h, b) keep 3.2 um from every other trac
 ![clamp layout](plots/clamp_layout.png)
 
 The clamp, 267.6 um by 112.6 um, rendered from build/aloteg_clamp.gds by
-`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 18ba055.
+`doc/plots/plot.py --render-layout` with the kit's layer colours, with the placement of commit
+9213342's successor that moved SN, m1 and m2 to the risers.
 
 ![bias layout](plots/bias_layout.png)
 

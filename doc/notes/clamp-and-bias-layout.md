@@ -44,3 +44,13 @@ the way, with what fixed them:
   400 um (246 bars) gave no gain on the start-up bench. The macro's rows therefore run the
   clamp and the bias as schematics, and their own configurations judge them extracted on
   short benches (`benches/knee.spice`, `benches/detector.spice`); listed in signoff/pending.
+- The drawn clamp's wiring loads its slow nodes far above the estimates (SN 174 fF, m1
+  107 fF, m2 147 fF, against 2 to 20 fF), and with the clamp extracted the store loop's
+  phase margin at 1 uA fell from 55.4 to 40.4 deg at tt (the clean-clone run of b69e9b7
+  also had the ramp from rest at 37.3 nA at ff_hot, against 30). Removing the extracted
+  capacitance net by net put SN first (8 deg), then m1 and m2, the divider and the pair's
+  nodes (about 4 deg each). Attempt 1: J1 and J2 at the left of their row, the excess
+  sink's units and MD first in theirs, and the backstop and the cube's followers first in
+  the divider's row, all next to the risers (SN 133 fF, m1 63 fF, m2 108 fF): 43.6 deg.
+  The rows stay listed in signoff/pending, judged on the extracted clamp in
+  signoff/aloteg_clamp.toml.
