@@ -235,10 +235,12 @@ in ``signoff/pending`` with its figure.
      - high
      - The pair, the cube's units and mirrors, and the shunt's mirror diode drawn larger;
        excess sink, cube reference and pair ratio re-set for the knee's mean
-       (doc/notes/clamp-over-mismatch.md). Then drawn (``layout/aloteg_clamp.tcl``),
-       and every row simulates the extracted clamp.
+       (doc/notes/clamp-over-mismatch.md). Then drawn (``layout/aloteg_clamp.tcl``); the
+       macro's rows run its schematic (CI time), and the drawn clamp's knee meets the row
+       extracted, its loop phase margin at 1 uA and ramp current do not (pending).
      - ``clamp_knee``, ``clamp_250ua`` over 10 samples and their 3sigma twins, every
-       corner; ``clamp_knee_extracted`` in ``signoff/aloteg_clamp.toml``
+       corner; ``clamp_knee_extracted``, ``clamp_phase_margin_extracted`` and
+       ``clamp_ramp_extracted`` in ``signoff/aloteg_clamp.toml``
    * - R31
      - EN's fall spreads 33 to 34 mV over mismatch, 1.785 to 1.958 V against 1.8 to
        1.95 V.
@@ -247,7 +249,7 @@ in ``signoff/pending`` with its figure.
        ramp but moved the static fall above 2.0 V through the detector's delay; the
        signed-off detector stays (doc/notes/en-over-mismatch.md). Listed in pending.
        The bias is drawn (``layout/aloteg_bias.tcl``); its wiring lowers the fall on the
-       ramp by about 21 mV at tt (doc/notes/clamp-and-bias-layout.md).
+       ramp by about 28 mV (doc/notes/clamp-and-bias-layout.md).
      - ``en_rise``, ``en_fall`` over 10 samples and their 3sigma twins, every corner;
        ``en_fall_extracted`` in ``signoff/aloteg_bias.toml``
    * - R32

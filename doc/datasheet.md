@@ -8,10 +8,12 @@ the store, a self-biased reference, a shunt clamp and an LDO make the 1.2 V rail
 external 47 nF capacitor. The rail is trimmed once on the tester by a five-bit successive
 approximation (SAR) controller, and the code is then held in the host's fuses.
 
-The macro is SKY130 at transistor level. The clamp (`aloteg_clamp`), the bias
-(`aloteg_bias`), the LDO core (`aloteg_ldo`) and the trim comparator (`aloteg_trimcmp`) are
-drawn, and every simulation of them uses the netlists extracted from their layouts. The
-other blocks are hand-written schematics with estimated wire loads.
+The macro is SKY130 at transistor level. The LDO core (`aloteg_ldo`) and the trim
+comparator (`aloteg_trimcmp`) are drawn, and every simulation of them uses the netlists
+extracted from their layouts. The clamp (`aloteg_clamp`) and the bias (`aloteg_bias`) are
+drawn too and judged on their extracted netlists in their own configurations, while the
+macro's rows simulate their schematics (see the caveats). The other blocks are hand-written
+schematics with estimated wire loads.
 
 ## Functions
 
@@ -284,21 +286,25 @@ interleaved. The detector's nets (et, a, h, b) keep 3.2 um from every other trac
 ![clamp layout](plots/clamp_layout.png)
 
 The clamp, 267.6 um by 112.6 um, rendered from build/aloteg_clamp.gds by
-`doc/plots/plot.py --render-layout` with the kit's layer colours, with the placement of commit
-9213342's successor that moved SN, m1 and m2 to the risers.
+`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 0c334a1.
 
 ![bias layout](plots/bias_layout.png)
 
 The bias, 454.1 um by 403.7 um, rendered from build/aloteg_bias.gds by
-`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit aa10849.
+`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 0c334a1.
 
 ## Caveats
 
-- The drawn bias's wiring lowers EN's fall on the 10 ms falling ramp by about 21 mV at tt
-  against the schematic (1.872 against 1.893 V without mismatch, start-up bench with a 10 us
-  rise, run outside the sign-off on the extracted and the schematic netlist): et's CET is drawn at half
-  its value so that its wiring makes up the rest, and the mirror gates' wiring accounts for
-  the remainder (doc/notes/clamp-and-bias-layout.md).
+- The macro's rows (`signoff/aloteg.toml`) simulate the clamp and the bias as their
+  schematics, without wire loads: with both extracted in every bench, CI ran past 70
+  minutes against its 30. The drawn blocks are judged extracted only in their own
+  configurations, whose rows are among the measured corners (doc/notes/clamp-and-bias-layout.md).
+- The drawn clamp's wiring loads its slow nodes (SN, m1, m2): extracted, the store loop's
+  phase margin at 1 uA is 43.6 deg at tt (52.6 at ss_cold, 70.5 at ff_hot) against the 50
+  deg row, and its current on the ramp from rest reaches 35.8 nA at ff_hot against 30 nA.
+  Both are listed in signoff/pending.
+- The drawn bias's wiring adds about 100 fF to the detector's comparison node (CET 200 fF)
+  and lowers EN's fall on the falling store by about 28 mV against the schematic.
 - EN's falling threshold holds 1.8 to 1.95 V at every corner without mismatch, but over
   10 fixed-seed mismatch samples one sample falls to 1.785 V at ff_hot, and the mean less
   or plus three standard deviations leaves the window at every corner
