@@ -79,12 +79,16 @@ mos_row P3 p $y $x0 $items
 set y [expr {[channel P3] - 1.5}]
 
 # ---------------------------------------------------------------- NMOS rows
-# N1: MD and the excess sink's six units first, on SN, next to its riser; then the IB
-# mirror's other units (2/8) and MSW. SN's wiring across the row cost 8 deg of the store
-# loop's phase margin at 1 uA.
+# N1: MD, the excess sink's three units and the dead-bias divider KD (three units of
+# 10/1) with its switch KS first, on SN, next to its riser; then the IB mirror's other
+# units (2/8) and MSW. SN's wiring across the row cost 8 deg of the store loop's phase
+# margin at 1 uA.
 set n1 {{xmd n 3 1 SN SN VSS}}
 array set count {ib 0 t 0 x 0}
-foreach k {x x x x x x ib t ib e4 r e5 ib t ib} {
+foreach k {x x x} { lappend n1 [list xmx_$count(x) n 2 8 SN IB VSS]; incr count(x) }
+foreach i {0 1 2} { lappend n1 [list xkd_$i n 10 1 SN SN kd] }
+lappend n1 {xks n 1 1 kd e4 VSS}
+foreach k {ib t ib e4 r e5 ib t ib} {
     switch $k {
         ib { lappend n1 [list xmib_$count(ib) n 2 8 IB IB VSS]; incr count(ib) }
         t  { lappend n1 [list xmt_$count(t) n 2 8 tl IB VSS]; incr count(t) }
@@ -98,11 +102,11 @@ lappend n1 {xmsw n 10 1 tp VREF tl}
 mos_row N1 n $y $x0 $n1
 set y [expr {[channel N1] - 1.5}]
 
-# N2 to N4: the input pair, M2 as 44 units of 3/12 with M1 at the centre of the middle
+# N2 to N4: the input pair, M2 as 57 units of 3/12 with M1 in the middle of the middle
 # row, a dummy at each row's ends
 set dummy {n 3 12 VSS VSS VSS}
 set k 0
-foreach {row before mid after} {N2 15 0 0 N3 7 1 7 N4 15 0 0} {
+foreach {row before mid after} {N2 19 0 0 N3 9 1 10 N4 19 0 0} {
     set items [list [concat xdm_${row}_l $dummy]]
     for {set i 0} {$i < $before} {incr i} { lappend items [list xm2_$k n 3 12 r2 VREF tp]; incr k }
     if {$mid} { lappend items {xm1 n 3 12 n3 tap tp} }
@@ -129,7 +133,7 @@ set y_bottom [channel N5]
 # ---------------------------------------------------------------- wiring and names
 wire_rows {cap P1 P2 P3 N1 N2 N3 N4 N5} $x0
 foreach net {VSTORE VSS IB VREF} { name_track $net 1 }
-foreach net {tap d2 tp tl n1 n2 n3 m1 m2 pr SN r1 r2 b1 b2 b3 ss e4 e5} { name_track $net }
+foreach net {tap d2 tp tl n1 n2 n3 m1 m2 pr SN r1 r2 b1 b2 b3 ss e4 e5 kd} { name_track $net }
 
 select top cell
 gds write build/aloteg_clamp.gds
