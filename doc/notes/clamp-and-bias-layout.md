@@ -52,5 +52,21 @@ the way, with what fixed them:
   nodes (about 4 deg each). Attempt 1: J1 and J2 at the left of their row, the excess
   sink's units and MD first in theirs, and the backstop and the cube's followers first in
   the divider's row, all next to the risers (SN 133 fF, m1 63 fF, m2 108 fF): 43.6 deg.
-  The rows stay listed in signoff/pending, judged on the extracted clamp in
-  signoff/aloteg_clamp.toml.
+  Attempt 2 lowered the loop gain instead: the store loop crosses over where the cube's
+  output Q6 carries the excess sink plus MD's share, so halving the sink (30 to 15 nA,
+  three units) moved the crossover at 1 uA from 2.8 to 1.8 kHz, below the wiring's poles.
+  The knee fell 40 mV with it, and M2 at 57 units (44 before) puts it back; the 250 uA
+  point rises about 33 mV (schematic 3sigma 3.568 V at ss_cold, against 3.6). The drawn
+  clamp: 56.2 / 65.6 / 77.8 deg at tt / ss_cold / ff_hot (`signoff sim
+  signoff/aloteg_clamp.toml clamp --at ishunt=1e-6` at each corner, extracted).
+- The ramp from rest at ff_hot (35.8 nA on the drawn clamp, 24.8 nA on the schematic)
+  peaked before the bias started, near 0.7 V on the store. Removing the extracted
+  capacitances net by net found SN's 51 fF to the store: the store's 420 V/s ramp pushes
+  about 20 pA through it into SN, MD carries it with the excess sink still off, and MSH
+  copies it 233 times. A dead-bias divider now sits on SN: KS, gated by E4 (which Q4
+  lifts while XE4 has no IB, and XE4 holds near VSS once IB runs), puts KD, ten times
+  MD's width, beside MD, so MSH copies an eleventh. The drawn clamp: 18.5 / 16.4 / 26.6 nA
+  (same runs); at ff_hot the rest is the static current at the ramp's top (24.6 nA at
+  2.0 V). A plain pull-down on SN gated by E4 did as well in the dead window, but would
+  have sunk the backstop's current with a dead bias at any store voltage; KD only divides
+  it.
