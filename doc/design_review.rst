@@ -236,8 +236,10 @@ in ``signoff/pending`` with its figure.
      - The pair, the cube's units and mirrors, and the shunt's mirror diode drawn larger;
        excess sink, cube reference and pair ratio re-set for the knee's mean
        (doc/notes/clamp-over-mismatch.md). Then drawn (``layout/aloteg_clamp.tcl``); the
-       macro's rows run its schematic (CI time), and the drawn clamp's knee meets the row
-       extracted, its loop phase margin at 1 uA and ramp current do not (pending).
+       macro's rows run its schematic (CI time). On the drawn clamp the wiring cost the
+       loop 12 deg at 1 uA and coupled the store's ramp into the shunt's mirror; the excess
+       sink halved (M2 re-set for the knee) and a dead-bias divider on SN bring both back
+       within their rows extracted (doc/notes/clamp-and-bias-layout.md).
      - ``clamp_knee``, ``clamp_250ua`` over 10 samples and their 3sigma twins, every
        corner; ``clamp_knee_extracted``, ``clamp_phase_margin_extracted`` and
        ``clamp_ramp_extracted`` in ``signoff/aloteg_clamp.toml``

@@ -96,7 +96,7 @@ outside CI with `make crossings` at commit 26adb81 and met all 95 rows printed
 (doc/crossings.md) and not repeated for the resized clamp. Each bench's time in CI is in
 doc/ci-time.md. The cells marked * and the 2f16539 figures of the rows not changed since
 (harvest, model, stab, loadstep, ladder, SAR, flow) are as before. The LDO core's layout
-(21,599 um2), the trim comparator's (34,658 um2), the clamp's (30,133 um2) and the bias's
+(21,599 um2), the trim comparator's (34,658 um2), the clamp's (36,786 um2) and the bias's
 (183,290 um2, mostly its 97 Mohm of poly; doc/datasheet.md) pass the kit's DRC and LVS in
 their own configurations. The clamp and the bias are judged there on their extracted
 netlists (knee, EN's fall, and the clamp's loop and ramp, whose misses are pending), while

@@ -255,7 +255,7 @@ The drawn LDO core, 183.9 um by 117.5 um, rendered from build/aloteg_ldo.gds (`m
 |---|---|---|---|
 | LDO core (`aloteg_ldo`) | 21,599 um2 | `layout/aloteg_ldo.tcl` | `signoff/aloteg_ldo.toml` |
 | trim comparator (`aloteg_trimcmp`) | 34,658 um2 | `layout/aloteg_trimcmp.tcl` | `signoff/aloteg_trimcmp.toml` |
-| clamp (`aloteg_clamp`) | 30,133 um2 | `layout/aloteg_clamp.tcl` | `signoff/aloteg_clamp.toml` |
+| clamp (`aloteg_clamp`) | 36,786 um2 | `layout/aloteg_clamp.tcl` | `signoff/aloteg_clamp.toml` |
 | bias (`aloteg_bias`) | 183,290 um2 | `layout/aloteg_bias.tcl` | `signoff/aloteg_bias.toml` |
 
 Each block is placed from the kit's device generators by one Magic script, which shares
@@ -273,11 +273,11 @@ The trim comparator, 235.2 um by 147.3 um, rendered from build/aloteg_trimcmp.gd
 `doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 54c6dfd.
 
 The clamp draws every multi-finger device as its unit devices, each in its own guard ring:
-M2's 44 units of 3/12 fill three rows with M1 at the centre of the middle one and a dummy at
+M2's 57 units of 3/12 fill three rows with M1 in the middle of the middle one and a dummy at
 each row's ends; every PMOS sits in its own well on its source, so a well is shared only
 where the sources are one net. The cube's slow nodes (m1, m2) and the shunt's gate SN start
-next to their risers; their wiring still costs the store loop phase margin at 1 uA (see
-the caveats). The bias is mostly resistor: RD, RH and RB are chains of
+next to their risers; their wiring cost the store loop 12 deg at 1 uA until the excess sink
+was halved (doc/notes/clamp-and-bias-layout.md). The bias is mostly resistor: RD, RH and RB are chains of
 high-resistance poly bars about 200 um long (492 bars), and every L 20 device is drawn as
 units of 12.5/20, the mirror's in a symmetric order and the detector's diode and copy
 interleaved. The detector's nets (et, a, h, b) keep 3.2 um from every other track and riser
@@ -285,8 +285,8 @@ interleaved. The detector's nets (et, a, h, b) keep 3.2 um from every other trac
 
 ![clamp layout](plots/clamp_layout.png)
 
-The clamp, 267.6 um by 112.6 um, rendered from build/aloteg_clamp.gds by
-`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 0c334a1.
+The clamp, 324.4 um by 113.4 um, rendered from build/aloteg_clamp.gds by
+`doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 0e05202.
 
 ![bias layout](plots/bias_layout.png)
 
@@ -299,10 +299,6 @@ The bias, 454.1 um by 403.7 um, rendered from build/aloteg_bias.gds by
   schematics, without wire loads: with both extracted in every bench, CI ran past 70
   minutes against its 30. The drawn blocks are judged extracted only in their own
   configurations, whose rows are among the measured corners (doc/notes/clamp-and-bias-layout.md).
-- The drawn clamp's wiring loads its slow nodes (SN, m1, m2): extracted, the store loop's
-  phase margin at 1 uA is 43.6 deg at tt (52.6 at ss_cold, 70.5 at ff_hot) against the 50
-  deg row, and its current on the ramp from rest reaches 35.8 nA at ff_hot against 30 nA.
-  Both are listed in signoff/pending.
 - The drawn bias's wiring adds about 100 fF to the detector's comparison node (CET 200 fF)
   and lowers EN's fall on the falling store by about 28 mV against the schematic.
 - EN's falling threshold holds 1.8 to 1.95 V at every corner without mismatch, but over
