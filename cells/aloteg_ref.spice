@@ -1,0 +1,68 @@
+* aloteg_ref: 1.0 V reference from the store for the self-referenced mode: two native NMOS
+* Vgs (CTAT) under a PTAT I R drop, trimmed on the PTAT share, with a reference-good output
+.subckt aloteg_ref VSTORE VSS VREFI REFOK T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
+
+* core: a beta multiplier in weak inversion, I = n Ut ln 8 / R, about 4.5 nA a branch at
+* tt. Every mirror device is a self-cascode (a long bottom unit under a wide top one, same
+* gate), which holds the bottom's drain still as the store moves: with plain devices
+* VREFI moved 72 mV per volt of store, with these 2 mV over 1.75 to 3.25 V.
+* MN1 unit NMOS, 10/10 under 40/2, weak inversion at 4.5 nA
+xmn1  n1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps=21
+xmn1c nb nb n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=20 as=20 pd=81 ps=81
+* MN2 eight units: n Ut ln 8 (about 77 mV) across R
+xmn2  n2 nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 nf=8 ad=40 as=40 pd=168 ps=168
+xmn2c pb nb n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=2 nf=8 ad=160 as=160 pd=656 ps=656
+* R about 15 Mohm of the kit's 2 kohm/sq poly; VREFI's PTAT share is a ratio to it
+xr    rs VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100
+* PMOS mirror, 5/20 under 10/2
+xmp3  p3 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+xmp3c pb pb p3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=5 as=5 pd=21 ps=21
+xmp4  p4 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=5 as=5 pd=21 ps=21
+
+* output: three copies of the core current (about 13.5 nA) through R2 and the trim string
+* into two native NMOS diodes. VREFI = Vgs(MDA) + Vgs(MDB) + 3 I (R2 + string). A plain
+* NMOS diode's Vgs falls about 2 mV/K and crosses its PTAT share near 1.2 V; the natives'
+* (0.9 and 0.6 mV/K at 0.19 and 0.05 V) put the flat point at 1.0 V, bowed 2 mV over
+* 0 to 70 C at tt.
+xmp5  p5 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=3 ad=7.5 as=7.5 pd=33 ps=33
+xmp5c VREFI pb p5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=3 ad=15 as=15 pd=66 ps=66
+* R2 about 52 Mohm: with the string at its middle, the PTAT share near 0.78 V
+xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6450
+* trim string: binary segments of about 370 kohm a unit (about 0.5% of VREFI), each
+* shorted by an NMOS switch whose gate is at the store, far above the string's 0.3 V
+* (T high inserts the segment; the middle code, T4 alone, inserts half the string)
+xrt4  g5 g4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=860
+xst4  g5 TB4 g4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xrt3  g4 g3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=430
+xst3  g4 TB3 g3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xrt2  g3 g2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=215
+xst2  g3 TB2 g2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xrt1  g2 g1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=107.5
+xst1  g2 TB1 g1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xrt0  g1 md VSS sky130_fd_pr__res_xhigh_po w=0.35 l=53.75
+xst0  g1 TB0 md VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+* MDA native 1/20 (about 0.19 V), MDB native 4/4 (about 0.05 V)
+xmda  md md mb VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmdb  mb mb VSS VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=4 nf=1 ad=10 as=10 pd=41 ps=41
+* VREFI drives gates only; 200 fF holds it against the select's switching
+xcr   VREFI VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* start-up, as in the bias: CSU lifts su on every store rise, MK pulls pb low until MNSU,
+* a copy of the running core, discharges su
+xcsu  VSTORE su sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xmk   pb su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 nf=1 ad=1 as=1 pd=5 ps=5
+
+* reference-good: a weak copy (about 0.2 nA) charges CRG, so rg rises some 0.5 ms after
+* the core has started; MNLK, an off NMOS, leaks rg away only while the core is dead.
+* Two inverters square it into REFOK.
+xmprg rg pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnlk rg VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xcrg  rg VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmpi1 rgb rg VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmni1 rgb rg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpi2 REFOK rgb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmni2 REFOK rgb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+.ends aloteg_ref
