@@ -1,20 +1,21 @@
 ref: the on-macro reference VREFI, untrimmed and trimmed at 27 C, its drift, line, current and start
-* The reference alone on a store held at {vdd}; its trim bits come from sources at the
-* store's level, as the trim select's level shifters give them. The search picks the code
+* The reference alone on a store held at {vdd}; its trim bits follow the store, as the
+* trim select's level shifters give them. The search picks the code
 * whose VREFI at 27 C is nearest 1.0 V, as the tester's SAR does through the rail.
 .param vdd=2.5 tramp=1m
 vst VSTORE 0 dc {vdd} pwl(0 0 10n 0 {10n+tramp} {vdd})
-.param c4=1 c3=0 c2=0 c1=0 c0=0
-vt4 T4 0 dc {c4*vdd}
-vt3 T3 0 dc {c3*vdd}
-vt2 T2 0 dc {c2*vdd}
-vt1 T1 0 dc {c1*vdd}
-vt0 T0 0 dc {c0*vdd}
-vtb4 TB4 0 dc {(1-c4)*vdd}
-vtb3 TB3 0 dc {(1-c3)*vdd}
-vtb2 TB2 0 dc {(1-c2)*vdd}
-vtb1 TB1 0 dc {(1-c1)*vdd}
-vtb0 TB0 0 dc {(1-c0)*vdd}
+* trim bits: level shifters' outputs follow the store (gain 1 high, 0 low); the middle code
+* is T4 alone
+et4 T4 0 VSTORE 0 1
+et3 T3 0 VSTORE 0 0
+et2 T2 0 VSTORE 0 0
+et1 T1 0 VSTORE 0 0
+et0 T0 0 VSTORE 0 0
+etb4 TB4 0 VSTORE 0 0
+etb3 TB3 0 VSTORE 0 1
+etb2 TB2 0 VSTORE 0 1
+etb1 TB1 0 VSTORE 0 1
+etb0 TB0 0 VSTORE 0 1
 xref VSTORE 0 VREFI REFOK T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 aloteg_ref
 * the select's gates and wiring on VREFI
 cw VREFI 0 50f
@@ -60,26 +61,26 @@ while const.n < 32
   let const.r = const.r - 4*const.b2
   let const.b1 = floor(const.r/2)
   let const.b0 = const.r - 2*const.b1
-  let const.a1 = const.b4*vddc
-  alter vt4 dc = $&const.a1
-  let const.a0 = (1 - const.b4)*vddc
-  alter vtb4 dc = $&const.a0
-  let const.a1 = const.b3*vddc
-  alter vt3 dc = $&const.a1
-  let const.a0 = (1 - const.b3)*vddc
-  alter vtb3 dc = $&const.a0
-  let const.a1 = const.b2*vddc
-  alter vt2 dc = $&const.a1
-  let const.a0 = (1 - const.b2)*vddc
-  alter vtb2 dc = $&const.a0
-  let const.a1 = const.b1*vddc
-  alter vt1 dc = $&const.a1
-  let const.a0 = (1 - const.b1)*vddc
-  alter vtb1 dc = $&const.a0
-  let const.a1 = const.b0*vddc
-  alter vt0 dc = $&const.a1
-  let const.a0 = (1 - const.b0)*vddc
-  alter vtb0 dc = $&const.a0
+  let const.a1 = const.b4
+  alter et4 gain = $&const.a1
+  let const.a0 = 1 - const.b4
+  alter etb4 gain = $&const.a0
+  let const.a1 = const.b3
+  alter et3 gain = $&const.a1
+  let const.a0 = 1 - const.b3
+  alter etb3 gain = $&const.a0
+  let const.a1 = const.b2
+  alter et2 gain = $&const.a1
+  let const.a0 = 1 - const.b2
+  alter etb2 gain = $&const.a0
+  let const.a1 = const.b1
+  alter et1 gain = $&const.a1
+  let const.a0 = 1 - const.b1
+  alter etb1 gain = $&const.a0
+  let const.a1 = const.b0
+  alter et0 gain = $&const.a1
+  let const.a0 = 1 - const.b0
+  alter etb0 gain = $&const.a0
   op
   if abs(v(vrefi) - 1.0) < const.best
     let const.best = abs(v(vrefi) - 1.0)
@@ -96,26 +97,26 @@ let const.b2 = floor(const.r/4)
 let const.r = const.r - 4*const.b2
 let const.b1 = floor(const.r/2)
 let const.b0 = const.r - 2*const.b1
-let const.a1 = const.b4*vddc
-alter vt4 dc = $&const.a1
-let const.a0 = (1 - const.b4)*vddc
-alter vtb4 dc = $&const.a0
-let const.a1 = const.b3*vddc
-alter vt3 dc = $&const.a1
-let const.a0 = (1 - const.b3)*vddc
-alter vtb3 dc = $&const.a0
-let const.a1 = const.b2*vddc
-alter vt2 dc = $&const.a1
-let const.a0 = (1 - const.b2)*vddc
-alter vtb2 dc = $&const.a0
-let const.a1 = const.b1*vddc
-alter vt1 dc = $&const.a1
-let const.a0 = (1 - const.b1)*vddc
-alter vtb1 dc = $&const.a0
-let const.a1 = const.b0*vddc
-alter vt0 dc = $&const.a1
-let const.a0 = (1 - const.b0)*vddc
-alter vtb0 dc = $&const.a0
+let const.a1 = const.b4
+alter et4 gain = $&const.a1
+let const.a0 = 1 - const.b4
+alter etb4 gain = $&const.a0
+let const.a1 = const.b3
+alter et3 gain = $&const.a1
+let const.a0 = 1 - const.b3
+alter etb3 gain = $&const.a0
+let const.a1 = const.b2
+alter et2 gain = $&const.a1
+let const.a0 = 1 - const.b2
+alter etb2 gain = $&const.a0
+let const.a1 = const.b1
+alter et1 gain = $&const.a1
+let const.a0 = 1 - const.b1
+alter etb1 gain = $&const.a0
+let const.a1 = const.b0
+alter et0 gain = $&const.a1
+let const.a0 = 1 - const.b0
+alter etb0 gain = $&const.a0
 op
 let const.v27 = v(vrefi)
 let vrefi_trimmed_err_pct = 100*(const.v27 - 1.0)
