@@ -5,7 +5,7 @@
 * core: a beta multiplier in weak inversion, I = n Ut ln 8 / R, about 4.5 nA a branch at
 * tt. Every mirror device is a self-cascode (a long bottom unit under a wide top one, same
 * gate), which holds the bottom's drain still as the store moves: with plain devices
-* VREFI moved 72 mV per volt of store, with these 2 mV over 1.75 to 3.25 V.
+* VREFI moved 72 mV per volt of store, with these about 2.3 mV over 1.75 to 3.3 V.
 * MN1 unit NMOS, 10/10 under 40/2, weak inversion at 4.5 nA
 xmn1  n1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps=21
 xmn1c nb nb n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=20 as=20 pd=81 ps=81
@@ -14,11 +14,12 @@ xmn2  n2 nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 nf=8 ad=40 as=40 pd=16
 xmn2c pb nb n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=2 nf=8 ad=160 as=160 pd=656 ps=656
 * R about 15 Mohm of the kit's 2 kohm/sq poly; VREFI's PTAT share is a ratio to it
 xr    rs VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100
-* PMOS mirror, 5/20 under 10/2
+* PMOS mirror, 5/20 under 80/4: the wide top leaves the bottom about 0.16 V of drain, so the
+* output's mirror holds its ratio as its drain moves (line 0.50 to 0.23% at tt)
 xmp3  p3 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-xmp3c pb pb p3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=5 as=5 pd=21 ps=21
+xmp3c pb pb p3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=168 ps=168
 xmp4  p4 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=5 as=5 pd=21 ps=21
+xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=168 ps=168
 
 * output: three copies of the core current (about 13.5 nA) through R2 and the trim string
 * into two native NMOS diodes. VREFI = Vgs(MDA) + Vgs(MDB) + 3 I (R2 + string). A plain
@@ -26,9 +27,9 @@ xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=5 as=5 pd=21
 * (0.9 and 0.6 mV/K at 0.19 and 0.05 V) put the flat point at 1.0 V, bowed 2 mV over
 * 0 to 70 C at tt.
 xmp5  p5 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=3 ad=7.5 as=7.5 pd=33 ps=33
-xmp5c VREFI pb p5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2 nf=3 ad=15 as=15 pd=66 ps=66
+xmp5c VREFI pb p5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4 nf=12 ad=120 as=120 pd=504 ps=504
 * R2 about 52 Mohm: with the string at its middle, the PTAT share near 0.78 V
-xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6450
+xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6500
 * trim string: binary segments of about 370 kohm a unit (about 0.5% of VREFI), each
 * shorted by an NMOS switch whose gate is at the store, far above the string's 0.3 V
 * (T high inserts the segment; the middle code, T4 alone, inserts half the string)
