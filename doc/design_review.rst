@@ -6,7 +6,7 @@ R13 to R16). The first landed circuit, its waveforms and the plan revised for it
 reviewed twice more (R17 to R24, R25 to R29). The signed-off macro was reviewed with 30
 mismatch samples of its threshold blocks (R30 to R35), and the plan beyond the
 specification by hand calculation (R36 to R41; R36 to R39 belong to the self-referenced
-mode and power good, which are not built yet). Each line below is one fault they showed, with its failing case worked from
+mode and power good, of which only the reference is built, as a first cut). Each line below is one fault they showed, with its failing case worked from
 the plan, how severe it is, the fix now in the design, and the bench, row or run that
 covers it. Rows named here stand in ``signoff/aloteg.toml``; a row that is not met yet is
 in ``signoff/pending`` with its figure.
@@ -280,6 +280,36 @@ in ``signoff/pending`` with its figure.
      - low
      - The datasheet gives the measured values.
      - harvest and surplus benches
+   * - R36
+     - In self-referenced mode the clamp's knee moves three times VREFI's error, and no
+       clamp row ran with REFSEL at VSTORE.
+     - high
+     - Not built yet. The reference (``cells/aloteg_ref.spice``, a first cut) takes the
+       five trim bits on its PTAT share; the select, REFSEL and the bits' routing by mode
+       are listed in pending (``refsel_select``).
+     - ``vrefi_untrimmed`` (3sigma), ``clamp_knee_3sigma_selfref``,
+       ``clamp_250ua_3sigma_selfref``, ``clamp_ramp_selfref`` (pending: bench not written)
+   * - R37
+     - The self-referenced trimmed rail had no room in its 2%.
+     - high
+     - First cut: drift under 0.1% at tt on the middle code, but the trim acts on the PTAT
+       share while the corners' and samples' errors sit in the CTAT share; over mismatch
+       the drift reaches 1.9% (pending).
+     - ``vrefi_trimmed``, ``vrefi_drift``, ``vrefi_line``, ``rail_selfref_trimmed``
+       (pending)
+   * - R38
+     - PGOOD's trip taken from fb carries the LDO's offset.
+     - high
+     - Not built yet (``pgood_cell`` in pending).
+     - ``pgood_rise``, ``pgood_fall`` (3sigma), ``pgood_low``, ``pgood_current``,
+       ``pgood_delay`` (pending)
+   * - R39
+     - A reference that stops in a brown-out need never restart.
+     - high
+     - First cut: the reference's start-up is the bias's edge-driven kick; the ramps of
+       10 us and 100 ms start it at every corner, and the dips and the start from a
+       static store are not yet benched.
+     - ``vrefi_startup`` (store ramps of 10 us and 100 ms)
    * - R40
      - The mismatch targets ignored the spread of the corners' means.
      - medium
