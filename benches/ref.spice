@@ -137,6 +137,10 @@ let vrefi_drift_pct = d0
 if abs(d70) > abs(d0)
   let vrefi_drift_pct = d70
 end
+let vrefi_d0_pct = d0
+let vrefi_d70_pct = d70
+print vrefi_d0_pct
+print vrefi_d70_pct
 print vrefi_drift_pct
 
 * line after trim at 27 C: the store from 1.75 to 3.3 V

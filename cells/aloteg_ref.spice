@@ -14,11 +14,30 @@ xmn2  n2 nb rs VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 nf=8 ad=40 as=40 pd=16
 xmn2c pb nb n2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=320 l=2 nf=8 ad=160 as=160 pd=656 ps=656
 * R about 15 Mohm of the kit's 2 kohm/sq poly; VREFI's PTAT share is a ratio to it
 xr    rs VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100
-* PMOS mirror, 5/20 under 80/4: the wide top leaves the bottom about 0.16 V of drain, so the
-* output's mirror holds its ratio as its drain moves (line 0.50 to 0.23% at tt)
-xmp3  p3 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
+* PMOS mirror in strong inversion: each device a stack of eight 1/20 units (W/L 1/160,
+* about 0.2 V over threshold at 4.5 nA). Weak-inversion mirrors of 5/20 carried 1.2 mV of
+* threshold mismatch into a 5% current error, which VREFI's PTAT share took nine times.
+* MP3, the diode
+xmp3_0 mp31 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_1 mp32 pb mp31 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_2 mp33 pb mp32 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_3 mp34 pb mp33 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_4 mp35 pb mp34 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_5 mp36 pb mp35 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_6 mp37 pb mp36 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp3_7 p3 pb mp37 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+* MP4 into MN1
+xmp4_0 mp41 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_1 mp42 pb mp41 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_2 mp43 pb mp42 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_3 mp44 pb mp43 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_4 mp45 pb mp44 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_5 mp46 pb mp45 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_6 mp47 pb mp46 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmp4_7 p4 pb mp47 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* wide tops (80/4, 240/4 at the output) hold the stacks' drains still as the store moves
 xmp3c pb pb p3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=168 ps=168
-xmp4  p4 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=5 l=20 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=168 ps=168
 
 * output: three copies of the core current (about 13.5 nA) through R2 and the trim string
@@ -26,10 +45,18 @@ xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=
 * NMOS diode's Vgs falls about 2 mV/K and crosses its PTAT share near 1.2 V; the natives'
 * (0.9 and 0.6 mV/K at 0.19 and 0.05 V) put the flat point at 1.0 V, bowed 2 mV over
 * 0 to 70 C at tt.
-xmp5  p5 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=15 l=20 nf=3 ad=7.5 as=7.5 pd=33 ps=33
+* MP5, three times the width
+xmp5_0 mp51 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_1 mp52 pb mp51 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_2 mp53 pb mp52 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_3 mp54 pb mp53 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_4 mp55 pb mp54 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_5 mp56 pb mp55 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_6 mp57 pb mp56 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+xmp5_7 p5 pb mp57 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xmp5c VREFI pb p5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4 nf=12 ad=120 as=120 pd=504 ps=504
 * R2 about 52 Mohm: with the string at its middle, the PTAT share near 0.78 V
-xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6500
+xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8160
 * trim string: binary segments of about 370 kohm a unit (about 0.5% of VREFI), each
 * shorted by an NMOS switch whose gate is at the store, far above the string's 0.3 V
 * (T high inserts the segment; the middle code, T4 alone, inserts half the string)
@@ -43,9 +70,10 @@ xrt1  g2 g1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=107.5
 xst1  g2 TB1 g1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 xrt0  g1 md VSS sky130_fd_pr__res_xhigh_po w=0.35 l=53.75
 xst0  g1 TB0 md VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-* MDA native 1/20 (about 0.19 V), MDB native 4/4 (about 0.05 V)
-xmda  md md mb VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xmdb  mb mb VSS VSS sky130_fd_pr__nfet_05v0_nvt w=20 l=4 nf=1 ad=10 as=10 pd=41 ps=41
+* MDA and MDB native 1/20 (about 0.19 V each), MDC native 40/4 (about 0.03 V)
+xmda  md md ma VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmdb  ma ma mb VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmdc  mb mb VSS VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=4 nf=1 ad=20 as=20 pd=81 ps=81
 * VREFI drives gates only; 200 fF holds it against the select's switching
 xcr   VREFI VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
