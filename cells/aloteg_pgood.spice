@@ -1,0 +1,38 @@
+* aloteg_pgood: power good, PGOOD in the VOUT domain, high while EN is high and the LDO's
+* feedback FB stands above a fixed fraction of the reference VREF
+.subckt aloteg_pgood VSTORE VOUT FB VREF EN IB VSS PGOOD
+
+* bias: IB (20 nA into MIB) mirrored to a 10 nA tail
+xmib  IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps=16
+xmt   tl IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=8 ps=8
+
+* pair, FB against VREF, 10/10 each in weak inversion. The trip is set by the load mirror's
+* ratio k: node o falls once FB's side carries k times VREF's, at FB = VREF + n Ut ln k. k
+* below 1 puts the trip below VREF; FB follows the rail's settled value through the ladder,
+* so the trip does too. Its n Ut ln k moves about 12% over 0 to 70 C, 0.5% of the rail.
+xm1   o FB tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps=21
+xm2   d2 VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps=21
+* load: MPD, ten units of 2/10, the diode on VREF's side; MPM, four units, into o: k = 0.4,
+* the rise near 95.5% of the rail (n Ut about 50 mV here: k = 2/7 put it at 93.7%). While
+* PGOOD is high, MPS adds four units to the diode (k = 4/14, the fall near 93.5%).
+xmpd  d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=10 ad=10 as=10 pd=60 ps=60
+xmpm  o d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 nf=4 ad=4 as=4 pd=24 ps=24
+xmph  hs d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 nf=4 ad=4 as=4 pd=24 ps=24
+xmps  d2 pgb hs VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+
+* o to logic at the store: long first inverter, since o moves slowly near the trip
+xmpi1 g1 o VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmni1 g1 o VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* pgb = NAND(g1, EN): low while the rail is good and EN is high
+xmpn1 pgb g1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpn2 pgb EN VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnn1 pgb g1 n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnn2 n1 EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+
+* output in the VOUT domain: MPO pulls PGOOD to VOUT while pgb is low; MNO, gated at the
+* store's level, pulls it to VSS otherwise, and works with VOUT at 0. MNO 2/1 sinks 1 uA
+* within 0.1 V from a 1.75 V gate.
+xmpo  PGOOD pgb VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xmno  PGOOD pgb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
+
+.ends aloteg_pgood
