@@ -79,6 +79,9 @@ Csweep SWEEP VSS 50f
 .csparam vddc={vdd} tstopc={tstop} holdc={hold} firstc={first} tclkc={tclk}
 .control
 set num_threads=1
+* Gear: with the default trapezoidal rule the run stalled for minutes at one clock edge
+* near 7.5 ms at tt, retrying a single time point over a thousand times
+option method=gear
 tran 1u $&tstopc 0 2u
 
 let last = length(time) - 1

@@ -293,6 +293,26 @@ The clamp, 324.4 um by 113.4 um, rendered from build/aloteg_clamp.gds by
 The bias, 454.1 um by 403.7 um, rendered from build/aloteg_bias.gds by
 `doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 0c334a1.
 
+## Self-referenced mode and power good: cells built, not wired
+
+Architecture 8.3 and 8.4 add a strap REFSEL, which picks a reference made on the macro, and
+a power-good output PGOOD. Two of their cells exist as first cuts on their own benches; the
+pins, the select, the trim bits' routing by mode and the LDO's feedback pin do not, so the
+macro's pin list above is unchanged and every row of those modes stands in
+signoff/pending. Figures from `signoff sim signoff/aloteg.toml ref` at commit 7c35ed1 and
+`signoff sim signoff/aloteg.toml pgoodcell` at commit f89105f, on the schematics:
+
+| cell | what it does | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| reference (`aloteg_ref`) | 1.0 V from the store: a weak-inversion beta multiplier's PTAT current, three times copied through strong-inversion PMOS stacks, across R2, a 5-bit trim string and three native NMOS diodes; REFOK some 0.5 ms after the core starts | 0.999 V, 19.7 nA, line 0.16% | 1.014 V, 16.8 nA, line 0.18% | 0.989 V, 23.7 nA, line 0.15% |
+| reference over 10 samples | mean less / plus 3 sigma untrimmed; after trim at 27 C, worst error and drift over 0 to 70 C | 0.938 / 1.039 V; -0.19%, -0.63% | 0.953 / 1.054 V; -0.16%, -1.09% | 0.929 / 1.028 V; -0.19%, -1.37% |
+| power good (`aloteg_pgood`) | a 10 nA pair, FB against VREF with a ratioed load (k = 0.4 rising, 4/14 while PGOOD is high), PGOOD in the VOUT domain with a pull-down driven from the store; on an ideal feedback | rise 95.54%, fall 93.38%, 9.1 nA | 95.69%, 93.65%, 7.1 nA | 95.33%, 93.03%, 12.3 nA |
+
+The reference's drift after trim misses 0.45% over mismatch and at the outer corners: its
+trim acts on the PTAT share, while the corners move the natives' CTAT share
+(doc/notes/reference-first-cut.md). Power good's one sigma over 30 samples is about 0.26%
+of the rail, on an ideal feedback without the LDO's offset.
+
 ## Caveats
 
 - The macro's rows (`signoff/aloteg.toml`) simulate the clamp and the bias as their
