@@ -45,6 +45,8 @@ def test_known_answer(tmp_path):
     assert rows["coldstart_50mv"] == ["at most 20 ms", "not run", "not run", "not run", "model"]
     assert rows["sar_bench"][4] == "logic (Icarus)"
     assert rows["flow_violations"][4] == "OpenROAD flow"
+    # a row whose bench's deck is not in the tree yet is named so, not read as a schematic
+    assert rows["rail_selfref_trimmed"][1:] == ["not run", "not run", "not run", "bench not written"]
     assert "1f88e65" in text and "`signoff run x`" in text
     assert "old text" not in text and text.rstrip().endswith("kept")
 

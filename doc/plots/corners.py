@@ -66,6 +66,9 @@ def source(root, config, row):
         return "logic (Icarus)"
     if bench == "flow":
         return "OpenROAD flow"
+    deck = config["benches"].get(bench, {}).get("deck")
+    if deck and not (root / deck).is_file():
+        return "bench not written"
     cells = bench_cells(root, config, bench)
     drawn = sorted(cell for cell in cells if config["cells"][cell].get("layout"))
     if not cells:
