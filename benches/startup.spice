@@ -23,18 +23,19 @@ xclp   VSTORE VSS ib_clp VREF aloteg_clamp
 
 * on-state guess for the reference operating point: core running, EN high, rail up, and
 * the clamp as it sits at a 3.3 V store (its chains collapse toward a 2.0 V store); without
-* the clamp's nodes the point does not converge at tt and ss_cold
+* the clamp's nodes the point did not converge at tt and ss_cold, and with the values of the
+* clamp before its sink was halved it converged to a dead core at tt (rs at -0.22 V)
 .nodeset v(xreg.xbias.pb)={vdd-0.92} v(xreg.xbias.nb)=0.67 v(xreg.xbias.rs)=0.085
 + v(xreg.xbias.su)=0 v(xreg.xbias.et)={vdd} v(xreg.xbias.eb)=0 v(xreg.xbias.st)={vdd}
 + v(xreg.xbias.bg)={vdd} v(xreg.xbias.enb)=0 v(xreg.en)={vdd}
 + v(VOUT)=1.2 v(xreg.xldo.g)={vdd-0.7} v(xreg.xldo.tail)=0.3 v(xreg.xldo.d1)={vdd-0.9}
 + v(xreg.xldo.fb)=1.0
-.nodeset v(xclp.tap)={vdd/3} v(xclp.d2)={2*vdd/3} v(xclp.tp)=0.33 v(xclp.tl)=0.29
-+ v(xclp.n1)={vdd-0.89} v(xclp.n2)={max(vdd-1.77,0.1)} v(xclp.n3)={max(vdd-2.66,0.1)}
-+ v(xclp.m1)={max(vdd-1.75,0.1)} v(xclp.m2)={vdd-0.85} v(xclp.pr)={vdd-0.87} v(xclp.sn)=0.67
-+ v(xclp.r1)={vdd-0.85} v(xclp.r2)={max(vdd-1.7,0.1)} v(xclp.b1)={vdd-0.71}
-+ v(xclp.b2)={max(vdd-1.4,0.1)} v(xclp.b3)={max(vdd-2.08,0.1)}
-+ v(xclp.e4)=0.02 v(xclp.e5)=0.02 v(xclp.ss)=0
+.nodeset v(xclp.tap)={vdd/3} v(xclp.d2)={2*vdd/3} v(xclp.tp)=0.35 v(xclp.tl)=0.32
++ v(xclp.n1)={vdd-0.83} v(xclp.n2)={max(vdd-1.66,0.1)} v(xclp.n3)={max(vdd-2.49,0.1)}
++ v(xclp.m1)={max(vdd-1.63,0.1)} v(xclp.m2)={vdd-0.77} v(xclp.pr)={vdd-0.83} v(xclp.sn)=0.59
++ v(xclp.r1)={vdd-0.81} v(xclp.r2)={max(vdd-1.62,0.1)} v(xclp.b1)={vdd-0.68}
++ v(xclp.b2)={max(vdd-1.36,0.1)} v(xclp.b3)={max(vdd-2.03,0.1)}
++ v(xclp.e4)=0.02 v(xclp.e5)=0.02 v(xclp.ss)=0 v(xclp.kd)=0.43
 
 .save v(VSTORE) v(xreg.en) v(VOUT) v(xreg.xbias.rs) v(xreg.xbias.nb)
 

@@ -1,4 +1,4 @@
-# Trim bench: a stall at one clock edge
+# Runs lost in CI: a stalled trim run and a start-up operating point
 
 `.ci/run` on a clean clone of af40dfa failed the aloteg configuration: the trim bench's run
 at tt had not finished after its 20 minutes (ss_cold and ff_hot took about 13 minutes each
@@ -13,3 +13,12 @@ trapezoidal rule stalled at the same point; `option method=gear` took 105 s and
 `option rshunt=1e13 gminsteps=0` 144 s. The bench now runs its transient under Gear (as the
 clamp bench's ramp does): `signoff sim signoff/aloteg.toml trim --corner tt` took 272 s
 and printed the same SAR code, sweep code and code error (16, 16, 0) as before.
+
+The same clean-clone run (of 41633b3, after the clamp's excess sink was halved) also lost
+the start-up bench's operating point at a 3.3 V store: at tt (three runs) and at ss_cold
+(sample 5) gmin and source stepping failed and the transient operating point settled with
+the bias core dead (rs at -0.22 V), so no iref_err_pct or EN threshold was printed. The
+bench's nodeset for the clamp still held the old clamp's node voltages; without it the
+point converged, and with the new clamp's values read from that point (and KD's node) every
+case that had failed converged without stepping. `signoff sim signoff/aloteg.toml startup`
+at each corner then printed every row (only the EN-fall rows in pending miss).
