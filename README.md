@@ -25,12 +25,18 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
 ## Results
 
 The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
-3350353 (`signoff run` on the three configurations in 25 minutes on 8 cores), which ended
-SIGNOFF PASS for `signoff/aloteg_ldo.toml` and `signoff/aloteg_trimcmp.toml` and SIGNOFF
-OPEN for `signoff/aloteg.toml`: 48 of its 50 rows are met, and the two EN's-fall rows over
-mismatch are missed and listed in `signoff/pending` (doc/notes/en-over-mismatch.md). Every analog block is simulated at
-transistor level: the LDO core and the trim comparator from the netlists extracted from
-their drawn layouts, every other block from its schematic with estimated wire loads. The cold-start rows marked "model" come
+b5bc52e (`signoff run` on the five configurations side by side, 20.6 minutes on 8 cores;
+doc/ci-time.md). It ended SIGNOFF PASS for `signoff/aloteg_ldo.toml`,
+`signoff/aloteg_trimcmp.toml` and `signoff/aloteg_clamp.toml`, and SIGNOFF OPEN for
+`signoff/aloteg.toml` (52 of its 70 rows met) and `signoff/aloteg_bias.toml` (EN's fall on
+the drawn bias). Every row not met is in `signoff/pending` with its figure: the two
+EN's-fall rows over mismatch (three attempts, doc/notes/en-over-mismatch.md), and the rows
+of the self-referenced mode and power good, whose reference and power-good cells exist as
+first cuts and whose wiring and benches do not yet (below). Every analog block is
+simulated at transistor level: in the macro's rows the LDO core and the trim comparator
+from the netlists extracted from their drawn layouts and every other block from its
+schematic; the drawn clamp and bias are judged extracted in their own configurations. The
+cold-start rows marked "model" come
 from the real-number SystemVerilog model, whose parameters the model bench fits to
 transistor runs of the blocks at the same corner. Each cell gives the worst figure at that
 corner (tt: 27 C; ss_cold: 0 C, res and cap high; ff_hot: 70 C, res and cap low), over the
@@ -57,25 +63,27 @@ main curves.
 | LDO phase margin | at least 50 deg | 85.2 deg | 84.2 deg | 86.2 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
 | phase margin 40 mV above EN's fall | at least 50 deg | 86.4 deg | 85.5 deg | 87.0 deg | stablow, 10 uA |
 | EN rise, every sample / mean less 3 sigma | above 2.02 V | 2.195 / 2.151 V | 2.186 / 2.142 V | 2.198 / 2.154 V | startup, 10 ms ramp, 10 samples |
-| EN fall, every sample | 1.8 to 1.95 V | 1.807 V | 1.817 V | **1.785 V, missed** | startup, 10 ms ramp, 10 samples |
-| EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.770** / 1.972 V | 1.779 / **1.987 V** | **1.748** / 1.945 V | startup, 10 ms ramp, 10 samples (missed, pending) |
+| EN fall, every sample | 1.8 to 1.95 V | 1.808 V | 1.933 V | **1.786 V, missed** | startup, 10 ms ramp, 10 samples |
+| EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.770** / 1.973 V | **1.780** / **1.988 V** | **1.749** / 1.946 V | startup, 10 ms ramp, 10 samples (missed, pending) |
 | bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us, 10 ms and 100 ms |
 | trim comparator offset, mean less 3 sigma (worst side) | within 3 mV | -1.71 mV | -2.00 mV | -1.39 mV | offset, extracted comparator, 10 samples |
 | largest ladder step | at most 0.8 % | 0.718 % | 0.718 % | 0.718 % | ladder, 5 uA |
 | ladder span below / above | at least 8 % | 8.74 / 9.86 % | 8.74 / 9.86 % | 8.74 / 9.86 % | ladder, 5 uA |
-| clamp knee (1 uA), every sample / mean less 3 sigma | at least 3.2 V | 3.241 / 3.217 V | 3.237 / 3.213 V | 3.245 / 3.222 V | clamp, 10 samples |
-| clamp at 250 uA, every sample / mean plus 3 sigma | at most 3.6 V | 3.489 / 3.502 V | 3.519 / 3.534 V | 3.470 / 3.481 V | clamp, 10 samples |
-| clamp at 2.0 V / on a ramp from rest | at most 30 nA | 14.9 / 15.5 nA | 12.1 / 13.4 nA | 24.6 / 24.8 nA | clamp |
-| clamp phase margin, 1 to 250 uA | at least 50 deg | 55.4 deg | 62.6 deg | 77.1 deg | clamp |
-| free store with VREF at 0, 150 mV | at most 5.0 V | 3.28 V | 2.99 V | 4.06 V | surplus, VREF 0 |
-| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.30 V | 4.58 / 3.32 V | 3.78 / 3.28 V | surplus |
+| clamp knee (1 uA), every sample / mean less 3 sigma | at least 3.2 V | 3.243 / 3.219 V | 3.240 / 3.215 V | 3.240 / 3.217 V | clamp, 10 samples |
+| clamp at 250 uA, every sample / mean plus 3 sigma | at most 3.6 V | 3.526 / 3.537 V | 3.556 / 3.568 V | 3.506 / 3.516 V | clamp, 10 samples |
+| clamp at 2.0 V / on a ramp from rest | at most 30 nA | 14.9 / 16.2 nA | 12.1 / 14.1 nA | 24.6 / 24.0 nA | clamp |
+| clamp phase margin, 1 to 250 uA | at least 50 deg | 65.5 deg | 72.6 deg | 77.8 deg | clamp |
+| drawn clamp: knee 3 sigma / margin at 1 uA / ramp | 3.2 V / 50 deg / 30 nA | 3.228 V / 56.2 deg / 18.5 nA | 3.221 V / 65.6 deg / 16.4 nA | 3.230 V / 77.8 deg / 26.6 nA | knee and clamp, extracted clamp and bias (aloteg_clamp.toml) |
+| drawn bias: EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.762** / 1.894 V | **1.772** / 1.908 V | **1.740** / 1.869 V | detector, extracted bias (aloteg_bias.toml, pending) |
+| free store with VREF at 0, 150 mV | at most 5.0 V | 3.28 V | 2.99 V | 3.91 V | surplus, VREF 0 |
+| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.31 V | 4.58 / 3.33 V | 3.78 / 3.30 V | surplus |
 | whole-circuit cold start, 50 mV | at most 20 ms | 6.25 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
-| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.69 ms | | | system, load from rest |
+| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.64 ms | | | system, load from rest |
 | VOUT peak in the cold start | at most 1.23 V | 1.2075 V | 1.2067 V * | 1.2088 V * | system, from rest |
 | VOUT error 5 ms after 1.14 V | at most 2 % | 0.62 % | 0.56 % * | 0.74 % * | system, from rest |
 | VOUT error, store starting at 3.0 V | at most 8 % | 0.62 % | 0.56 % | 0.74 % | system, store0 3.0 V |
 | idle current | at most 1 uA | 0.430 uA | | | idle, 3.3 V, no load |
-| macro's store current at 2.0 V | at most 1 uA | 0.520 uA | 0.438 uA | 0.646 uA | idle, TEG at 0 V, no load |
+| macro's store current at 2.0 V | at most 1 uA | 0.520 uA | 0.439 uA | 0.647 uA | idle, TEG at 0 V, no load |
 | trim SAR bench: failures / trims checked | 0 / at least 32 | 0 / 164 | | | sar, Icarus, around the model of the LDO and comparator |
 | trim SAR: unknown outputs after reset | 0 | 0 | | | sar, Icarus |
 | SAR flow: setup slack slow / fast | at least 0 ns | 28515 / 28516 ns | | | flow, stock OpenROAD, 5 % derate |
@@ -89,19 +97,19 @@ transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21
 most of it the clamp above its knee, which is meant to conduct there. The five planted
 faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding
 one cycle early, one finger of the LDO's input pair on the wrong net in the layout, and one
-device of the comparator's mirror stack with its gate on the wrong net in its layout) were
-each caught by the sign-off's faults check. The crossings of the ranges (slow and hot,
-fast and cold, fast and hot at a 2.0 V store, passives against transistors) were run
-outside CI with `make crossings` at commit 26adb81 and met all 95 rows printed
-(doc/crossings.md) and not repeated for the resized clamp. Each bench's time in CI is in
-doc/ci-time.md. The cells marked * and the 2f16539 figures of the rows not changed since
-(harvest, model, stab, loadstep, ladder, SAR, flow) are as before. The LDO core's layout
-(21,599 um2), the trim comparator's (34,658 um2), the clamp's (36,786 um2) and the bias's
-(183,290 um2, mostly its 97 Mohm of poly; doc/datasheet.md) pass the kit's DRC and LVS in
-their own configurations. The clamp and the bias are judged there on their extracted
-netlists (knee, EN's fall, and the clamp's loop and ramp, whose misses are pending), while
-the macro's rows above run their schematics: with both extracted in every bench, CI ran
-past 70 minutes against its 30 (doc/notes/clamp-and-bias-layout.md).
+device of the comparator's mirror stack with its gate on the wrong net in its layout) and
+the two in the clamp's and the bias's layouts were each caught by their configuration's
+faults check. The crossings of the ranges (slow and hot, fast and cold, fast and hot at a
+2.0 V store, passives against transistors) were run outside CI with `make crossings` at
+commit 26adb81 and met all 95 rows printed (doc/crossings.md), and were not repeated for
+the resized clamp. The cells marked * are as before. The LDO core's layout (21,599 um2),
+the trim comparator's (34,658 um2), the clamp's (36,786 um2) and the bias's (183,290 um2,
+mostly its 97 Mohm of poly; doc/datasheet.md) pass the kit's DRC and LVS in their own
+configurations, where the clamp and the bias are judged on their extracted netlists; the
+macro's rows run their schematics, since with both extracted in every bench CI ran past 70
+minutes against its 30 (doc/notes/clamp-and-bias-layout.md, pending). The on-macro
+reference (`aloteg_ref`) and power good (`aloteg_pgood`) of architecture 8.3 and 8.4 are
+first cuts on their own benches, not yet wired to pins: the datasheet gives their figures.
 
 ![aloteg_ldo layout](doc/aloteg_ldo_layout.png)
 
