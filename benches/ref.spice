@@ -1,9 +1,13 @@
 ref: the on-macro reference VREFI, untrimmed and trimmed at 27 C, its drift, line, current and start
-* The reference alone on a store held at {vdd}; its trim bits follow the store, as the
-* trim select's level shifters give them. The search picks the code
-* whose VREFI at 27 C is nearest 1.0 V, as the tester's SAR does through the rail.
+* The reference alone on the board's 22 nF store, held at {vdd} through 10 ohm like the
+* tester's supply; its trim bits follow the store, as the trim select's level shifters give
+* them. The search picks the code whose VREFI at 27 C is nearest 1.0 V, as the tester's SAR
+* does through the rail.
+.include $ROOT/benches/board.spice
 .param vdd=2.5 tramp=1m
-vst VSTORE 0 dc {vdd} pwl(0 0 10n 0 {10n+tramp} {vdd})
+vst sp 0 dc {vdd} pwl(0 0 10n 0 {10n+tramp} {vdd})
+rsup sp VSTORE 10
+xstore VSTORE 0 board_store
 * trim bits: level shifters' outputs follow the store (gain 1 high, 0 low); the middle code
 * is T4 alone
 et4 T4 0 VSTORE 0 1

@@ -18,6 +18,7 @@ xm2   d2 VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21
 xmpd  d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=10 ad=10 as=10 pd=60 ps=60
 xmpm  o d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 nf=4 ad=4 as=4 pd=24 ps=24
 xmph  hs d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 nf=4 ad=4 as=4 pd=24 ps=24
+* MPS 2/1, a switch: its on-resistance is nothing beside the units' at nA
 xmps  d2 pgb hs VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
 
 * o to logic at the store: long first inverter, since o moves slowly near the trip
@@ -31,7 +32,8 @@ xmnn2 n1 EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21
 
 * output in the VOUT domain: MPO pulls PGOOD to VOUT while pgb is low; MNO, gated at the
 * store's level, pulls it to VSS otherwise, and works with VOUT at 0. MNO 2/1 sinks 1 uA
-* within 0.1 V from a 1.75 V gate.
+* within 0.1 V from a 1.75 V gate; MPO 2/0.5 holds PGOOD within 20 mV of VOUT with the
+* host's 10 Mohm and the bench's 1 uA on it.
 xmpo  PGOOD pgb VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 xmno  PGOOD pgb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
 

@@ -1,12 +1,12 @@
-* aloteg_ref: 1.0 V reference from the store for the self-referenced mode: two native NMOS
-* Vgs (CTAT) under a PTAT I R drop, trimmed on the PTAT share, with a reference-good output
+* aloteg_ref: 1.0 V reference from the store for the self-referenced mode: three native NMOS
+* diodes (CTAT) under a PTAT I R drop, trimmed on the PTAT share, with a reference-good output
 .subckt aloteg_ref VSTORE VSS VREFI REFOK T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
 
-* core: a beta multiplier in weak inversion, I = n Ut ln 8 / R, about 4.5 nA a branch at
-* tt. Every mirror device is a self-cascode (a long bottom unit under a wide top one, same
-* gate), which holds the bottom's drain still as the store moves: with plain devices
-* VREFI moved 72 mV per volt of store, with these about 2.3 mV over 1.75 to 3.3 V.
-* MN1 unit NMOS, 10/10 under 40/2, weak inversion at 4.5 nA
+* core: a beta multiplier in weak inversion, I = n Ut ln 8 / R, about 4 nA a branch at
+* tt. Every mirror device has a wide top device on the same gate above it, which holds its
+* drain still as the store moves: with plain devices VREFI moved 72 mV per volt of store,
+* with these 1.6 mV over 1.75 to 3.3 V (0.16%).
+* MN1 unit NMOS, 10/10 under 40/2, weak inversion at 4 nA
 xmn1  n1 nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps=21
 xmn1c nb nb n1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=1 ad=20 as=20 pd=81 ps=81
 * MN2 eight units: n Ut ln 8 (about 77 mV) across R
@@ -40,11 +40,11 @@ xmp4_7 p4 pb mp47 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.5 as=0.
 xmp3c pb pb p3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=168 ps=168
 xmp4c nb pb p4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=40 as=40 pd=168 ps=168
 
-* output: three copies of the core current (about 13.5 nA) through R2 and the trim string
-* into two native NMOS diodes. VREFI = Vgs(MDA) + Vgs(MDB) + 3 I (R2 + string). A plain
-* NMOS diode's Vgs falls about 2 mV/K and crosses its PTAT share near 1.2 V; the natives'
-* (0.9 and 0.6 mV/K at 0.19 and 0.05 V) put the flat point at 1.0 V, bowed 2 mV over
-* 0 to 70 C at tt.
+* output: three copies of the core current (about 12 nA) through R2 and the trim string
+* into three native NMOS diodes. VREFI = Vgs(MDA) + Vgs(MDB) + Vgs(MDC) + 3 I (R2 + string).
+* A plain NMOS diode's Vgs falls about 2 mV/K and meets its PTAT share's rise near 1.2 V;
+* the natives (0.19, 0.15 and 0.01 V) fall less, which puts the flat point at 1.0 V,
+* bowed 3 mV over 0 to 70 C at tt.
 * MP5, three times the width
 xmp5_0 mp51 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xmp5_1 mp52 pb mp51 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
@@ -55,7 +55,8 @@ xmp5_5 mp56 pb mp55 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=
 xmp5_6 mp57 pb mp56 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xmp5_7 p5 pb mp57 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 nf=1 ad=1.5 as=1.5 pd=7 ps=7
 xmp5c VREFI pb p5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4 nf=12 ad=120 as=120 pd=504 ps=504
-* R2 about 52 Mohm: with the string at its middle, the PTAT share near 0.78 V
+* R2 about 49 Mohm of the same poly as R: with the string at its middle the PTAT share is
+* near 0.65 V, and R2 / R sets it whatever the poly's corner
 xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8160
 * trim string: binary segments of about 370 kohm a unit (about 0.5% of VREFI), each
 * shorted by an NMOS switch whose gate is at the store, far above the string's 0.3 V
@@ -70,11 +71,12 @@ xrt1  g2 g1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=107.5
 xst1  g2 TB1 g1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 xrt0  g1 md VSS sky130_fd_pr__res_xhigh_po w=0.35 l=53.75
 xst0  g1 TB0 md VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-* MDA and MDB native 1/20 (about 0.19 V each), MDC native 40/4 (about 0.03 V)
+* MDA and MDB native 1/20 (0.19 and 0.15 V, MDB's source above VSS), MDC native 40/4
+* (0.01 V): three together, since two left the flat point near 0.9 V
 xmda  md md ma VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xmdb  ma ma mb VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=20 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xmdc  mb mb VSS VSS sky130_fd_pr__nfet_05v0_nvt w=40 l=4 nf=1 ad=20 as=20 pd=81 ps=81
-* VREFI drives gates only; 200 fF holds it against the select's switching
+* VREFI drives gates only; CR 200 fF holds it against the select's switching
 xcr   VREFI VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * start-up, as in the bias: CSU lifts su on every store rise, MK pulls pb low until MNSU,

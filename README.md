@@ -91,8 +91,8 @@ main curves.
 | SAR flow: detailed-route violations | 0 | 0 | | | flow |
 
 The cells marked * are not from the sign-off: the cold start from rest is held at tt in
-CI, and `make coldstarts` ran it at ss_cold and ff_hot on the same netlists at commit
-54b2039 (doc/coldstart-corners.md). The model's cold start reads 3 to 8 % longer than the
+CI, and `make coldstarts` ran it at ss_cold and ff_hot at commit 54b2039
+(doc/coldstart-corners.md), before the clamp's excess sink was halved; not repeated since. The model's cold start reads 3 to 8 % longer than the
 transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA,
 most of it the clamp above its knee, which is meant to conduct there. The five planted
 faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding

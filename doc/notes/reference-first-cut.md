@@ -25,3 +25,10 @@ corner, 10 fixed-seed samples where named.
   trim that lowers it also steepens its fall (-0.99% at 70 C); at ff_hot the reverse. The
   tt nominal keeps only the bow (-0.31% at 0 C, -0.27% at 70 C). A trim of the CTAT share,
   or a CTAT element whose spread over the corners is small, is the next step.
+- The bench's trim search at first printed nothing: every `op` makes a new plot, and the
+  loop's vectors (`n`, `best`, `code`) were left behind in the previous one. They now live
+  in the const plot (`setplot const` once, then `let const.x = ...` and reads of
+  `const.x`), which every analysis leaves in place.
+- Its trim bits first came from fixed sources at the corner's store voltage, so during the
+  line sweep a bit sat above or below the store; they are now VCVS copies of the store
+  (gain 1 or 0), as the level shifters give them.
