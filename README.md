@@ -25,7 +25,7 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
 ## Results
 
 The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
-b5bc52e (`signoff run` on the five configurations side by side, 20.6 minutes on 8 cores;
+a898712 (`signoff run` on the five configurations side by side, 20.6 minutes on 8 cores;
 doc/ci-time.md). It ended SIGNOFF PASS for `signoff/aloteg_ldo.toml`,
 `signoff/aloteg_trimcmp.toml` and `signoff/aloteg_clamp.toml`, and SIGNOFF OPEN for
 `signoff/aloteg.toml` (52 of its 70 rows met) and `signoff/aloteg_bias.toml` (EN's fall on
