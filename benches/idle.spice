@@ -12,10 +12,10 @@ xout VOUT VSS board_out
 xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 VSS board_use
 VSS VSS 0 0
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
 Vclp cp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tmid} {vknee} {tdown} {vset})
 Rclp cp cstore 10
-xclp cstore VSS ib_clp VREF aloteg_clamp
+xclp cstore VSS ib_clp vrs aloteg_clamp
 
 * the whole macro with the TEG at 0 V (no harvest): the store's standing drain
 Vmac mp VSS dc {vdc} pwl(0 0 50u {vtop} {tsettle} {vtop} {tmid} {vknee} {tdown} {vset})
@@ -26,7 +26,7 @@ xmref mref VSS board_vref
 xmout mout VSS board_out
 xmuse mvddt mvtest mcmp ms0 ms1 ms2 ms3 ms4 mf0 mf1 mf2 mf3 mf4 VSS board_use
 xmac mgate mdrn mstore mout mref mvtest mvddt mcmp ms0 ms1 ms2 ms3 ms4
-+ mf0 mf1 mf2 mf3 mf4 VSS aloteg
++ mf0 mf1 mf2 mf3 mf4 VSS mrefsel mpgood aloteg
 
 .save i(Vsup) i(Vmac) v(mout) v(xmac.xreg.en)
 .csparam vddc={vdd}

@@ -49,8 +49,8 @@ Cs4 SAR4 VSS 1p
 Ccmp CMP VSS 50f
 
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
-xclp VSTORE VSS ib_clp VREF aloteg_clamp
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
+xclp VSTORE VSS ib_clp vrs aloteg_clamp
 
 .csparam vddc={vdd}
 .control

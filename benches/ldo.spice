@@ -39,17 +39,17 @@ Cb2 TB2 0 15f
 Cb3 TB3 0 15f
 Cb4 TB4 0 15f
 
-xdut VSTORE VOUT VREF IB EN T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 0 aloteg_ldo
+xdut VSTORE VOUT VREF IB EN T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 0 FB aloteg_ldo
 
 .csparam vddc={vdd}
 .control
 set num_threads=1
 op
 let vout_v = v(VOUT)
-let fb_err_mv = (v(xdut.fb) - v(VREF)) * 1000
+let fb_err_mv = (v(FB) - v(VREF)) * 1000
 let en_v = v(EN)
 print vout_v fb_err_mv en_v
-* The figure stands only for a regulating loop: EN at the store, fb on VREF and the pass
+* The figure stands only for a regulating loop: EN at the store, FB on VREF and the pass
 * gate below the store. A failed or false operating point prints no figure.
 if (en_v > 0.9*vddc) & (abs(fb_err_mv) < 50) & (v(xdut.g) < vddc - 0.2)
   let untrimmed_err_pct = abs(vout_v - 1.2) / 1.2 * 100

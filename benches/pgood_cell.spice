@@ -6,8 +6,10 @@ pgood_cell: power good alone on an ideal feedback (FB = VOUT / 1.2), its trips, 
 .param vdd=2.5
 vst VSTORE 0 dc {vdd}
 xvref VREF 0 board_vref
-* IB from a bias block on the same store, as in the macro
-xbias VSTORE 0 ibl ibc ib en_bias aloteg_bias
+* NB from a bias block on the same store into a copy of the LDO's bias diode MNB (5/4), as
+* in the macro
+xbias VSTORE 0 ib ibc ibl en_bias aloteg_bias
+xdb   ib ib 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 xdl   ibl ibl 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 xdc   ibc ibc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 .nodeset v(xbias.pb)={vdd-0.9} v(xbias.nb)=0.67 v(xbias.rs)=0.085 v(xbias.su)=0

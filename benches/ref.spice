@@ -26,7 +26,7 @@ cw VREFI 0 50f
 * the core running (the dc sweep of the line starts from an operating point)
 .nodeset v(xref.nb)=0.6
 
-.csparam vddc={vdd} tstopc={5*tramp+2m}
+.csparam vddc={vdd} tstopc={5*tramp+5m}
 .control
 set num_threads=1
 * untrimmed: the middle code at 27 C

@@ -12,8 +12,8 @@ xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 VSS b
 VSS VSS 0 0
 
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
-xclp VSTORE VSS ib_clp VREF aloteg_clamp
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
+xclp VSTORE VSS ib_clp vrs aloteg_clamp
 
 .save v(VREF)
 .csparam vddc={vdd}
@@ -42,10 +42,11 @@ if abs(vout_v - 1.2) > 0.096
 end
 
 * loop gain at the OTA's input: a series source between the board's VREF and the pin. The
-* pair answers to VREF - FB, so T = V(fb) / (V(VREF) - V(fb)) is the return ratio through
-* the pass device, the output, the string and the tap tree.
+* pair answers to VRS - FB (VRS is VREF through the reference select), so
+* T = V(fb) / (V(vrs) - V(fb)) is the return ratio through the pass device, the output, the
+* string and the tap tree.
 ac dec 40 1 10meg
-let tl = v(xreg.xldo.fb)/(v(VREF) - v(xreg.xldo.fb))
+let tl = v(xreg.fb)/(v(vrs) - v(xreg.fb))
 let tmag = db(tl)
 let tph = 180*cph(tl)/pi
 wrdata stab.dat tmag tph

@@ -12,8 +12,8 @@ xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 VSS b
 VSS VSS 0 0
 
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
-xclp VSTORE VSS ib_clp VREF aloteg_clamp
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
+xclp VSTORE VSS ib_clp vrs aloteg_clamp
 
 .save v(VREF)
 .control
@@ -66,7 +66,7 @@ if fall_found > 0
     let const.state_ok = 0
   end
   ac dec 40 1 10meg
-  let tl = v(xreg.xldo.fb)/(v(VREF) - v(xreg.xldo.fb))
+  let tl = v(xreg.fb)/(v(vrs) - v(xreg.fb))
   let tmag = db(tl)
   let tph = 180*cph(tl)/pi
   meas ac dc_gain_db find tmag at=1

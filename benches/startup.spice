@@ -18,8 +18,8 @@ VSS VSS 0 0
 
 * the regulator, with the clamp on its IB_CLP as in cells/aloteg.spice
 xreg   VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
-xclp   VSTORE VSS ib_clp VREF aloteg_clamp
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
+xclp   VSTORE VSS ib_clp vrs aloteg_clamp
 
 * on-state guess for the reference operating point: core running, EN high, rail up, and
 * the clamp as it sits at a 3.3 V store (its chains collapse toward a 2.0 V store); without
@@ -29,7 +29,7 @@ xclp   VSTORE VSS ib_clp VREF aloteg_clamp
 + v(xreg.xbias.su)=0 v(xreg.xbias.et)={vdd} v(xreg.xbias.eb)=0 v(xreg.xbias.st)={vdd}
 + v(xreg.xbias.bg)={vdd} v(xreg.xbias.enb)=0 v(xreg.en)={vdd}
 + v(VOUT)=1.2 v(xreg.xldo.g)={vdd-0.7} v(xreg.xldo.tail)=0.3 v(xreg.xldo.d1)={vdd-0.9}
-+ v(xreg.xldo.fb)=1.0
++ v(xreg.fb)=1.0
 .nodeset v(xclp.tap)={vdd/3} v(xclp.d2)={2*vdd/3} v(xclp.tp)=0.35 v(xclp.tl)=0.32
 + v(xclp.n1)={vdd-0.83} v(xclp.n2)={max(vdd-1.66,0.1)} v(xclp.n3)={max(vdd-2.49,0.1)}
 + v(xclp.m1)={max(vdd-1.63,0.1)} v(xclp.m2)={vdd-0.77} v(xclp.pr)={vdd-0.83} v(xclp.sn)=0.59

@@ -13,7 +13,7 @@ xref  vref 0 board_vref
 xuse  vddt vtest cmp sar0 sar1 sar2 sar3 sar4 fuse0 fuse1 fuse2 fuse3 fuse4 0 board_use
 
 xmac gate drn vstore vout vref vtest vddt cmp sar0 sar1 sar2 sar3 sar4
-+ fuse0 fuse1 fuse2 fuse3 fuse4 0 aloteg
++ fuse0 fuse1 fuse2 fuse3 fuse4 0 refsel pgood aloteg
 
 .save v(gate) v(vstore) v(vout)
 * Looser reltol and KLU for this long whole-macro run, as in the system bench

@@ -6,7 +6,7 @@ aloteg whole circuit from rest at {emf}, store starting at {store0}
 
 * macro and board
 xdut  GATE DRN VSTORE VOUT VREF VTEST VDDT CMP sar0 sar1 sar2 sar3 sar4
-+ fuse0 fuse1 fuse2 fuse3 fuse4 0 aloteg
++ fuse0 fuse1 fuse2 fuse3 fuse4 0 refsel pgood aloteg
 xteg  GATE DRN 0 board_teg
 xst   VSTORE 0 board_store
 xout  VOUT 0 board_out

@@ -43,8 +43,8 @@ Cf4 FUSE4 VSS 1p
 
 * the regulator, with the clamp on its bias output; CMP runs 150 um into the SAR's input
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS aloteg_reg
-xclp VSTORE VSS ib_clp VREF aloteg_clamp
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
+xclp VSTORE VSS ib_clp vrs aloteg_clamp
 cwcmp CMP VSS 15f
 
 * SAR (Icarus) and the tester's code sweep after it (benches/trim_cosim.sv); a vector's

@@ -1,5 +1,7 @@
 * aloteg_ldo: 1.2 V regulator, single-stage OTA, PMOS pass, 32-tap string and tap tree
-.subckt aloteg_ldo VSTORE VOUT VREF IB EN T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VSS
+.subckt aloteg_ldo VSTORE VOUT VREF IB EN T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 VSS FB
+* FB, the tap tree's output at the pair's gate, is a port for power good's trip, which
+* follows the rail's settled value through it (gates only: 10/10 of load)
 
 * OTA
 * MNB takes the bias's 20 nA, weak inversion at W/L 5/4
@@ -7,7 +9,7 @@ xmnb IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11
 * MNT 8x MNB, 160 nA tail (four 10 um fingers beside the pair)
 xmnt tail IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 ad=20 as=20 pd=81 ps=81
 * input pair, weak inversion, gm about 1.5 uS; drawn as A B B A of 10 um fingers between dummies
-xmni1 d1 fb tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=10 as=10 pd=41 ps=41
+xmni1 d1 FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=10 as=10 pd=41 ps=41
 xmni2 g VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=10 as=10 pd=41 ps=41
 * PMOS mirror, A B B A of 2 um fingers; L 0.7 keeps the OTA's gain near 50 so the gate pole
 * stays above the 10 uA crossover
@@ -23,7 +25,7 @@ xmpe g EN VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 a
 * start-up current limit
 * Two unit segments in parallel (20 kohm) degenerate the pass device. Without them EN's
 * rise dumps the store into VOUT at milliamps, the store falls below 1.6 V before the
-* detector reacts, the tap tree then passes no more than about 0.96 V to fb, and the OTA
+* detector reacts, the tap tree then passes no more than about 0.96 V to FB, and the OTA
 * holds the pass on while VOUT overshoots. With them a burst draws about 40 uA from a
 * 2.26 V store, slow enough for EN to follow; at 10 uA they cost 0.2 V of headroom.
 xrdeg1 VSTORE ps VSS sky130_fd_pr__res_high_po w=0.35 l=39.23
@@ -300,7 +302,7 @@ xs3_0 l3_0 TB3 l4_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd
 xs3_1 l3_1 T3 l4_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 xs3_2 l3_2 TB3 l4_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 xs3_3 l3_3 T3 l4_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
-xs4_0 l4_0 TB4 fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
-xs4_1 l4_1 T4 fb VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+xs4_0 l4_0 TB4 FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+xs4_1 l4_1 T4 FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 
 .ends aloteg_ldo

@@ -1,10 +1,10 @@
 * aloteg_pgood: power good, PGOOD in the VOUT domain, high while EN is high and the LDO's
 * feedback FB stands above a fixed fraction of the reference VREF
-.subckt aloteg_pgood VSTORE VOUT FB VREF EN IB VSS PGOOD
+.subckt aloteg_pgood VSTORE VOUT FB VREF EN NB VSS PGOOD
 
-* bias: IB (20 nA into MIB) mirrored to a 10 nA tail
-xmib  IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=4 ad=4 as=4 pd=16 ps=16
-xmt   tl IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=2 ad=2 as=2 pd=8 ps=8
+* bias: NB is the gate of the LDO's bias diode (MNB, 5/4 at 20 nA); MT, half of it at the
+* same length, mirrors 10 nA into the tail and takes nothing from the bias block
+xmt   tl NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=4 nf=1 ad=1.25 as=1.25 pd=6 ps=6
 
 * pair, FB against VREF, 10/10 each in weak inversion. The trip is set by the load mirror's
 * ratio k: node o falls once FB's side carries k times VREF's, at FB = VREF + n Ut ln k. k

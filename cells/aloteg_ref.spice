@@ -84,13 +84,38 @@ xcr   VREFI VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsu  VSTORE su sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmk   pb su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 nf=1 ad=1 as=1 pd=5 ps=5
+* While su is high the kick drives every mirror hard and MP5 would charge VREFI toward the
+* store; MNVK holds VREFI at VSS until the kick has ended
+xmnvk VREFI su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* reference-good: a weak copy (about 0.2 nA) charges CRG, so rg rises some 0.5 ms after
-* the core has started; MNLK, an off NMOS, leaks rg away only while the core is dead.
-* Two inverters square it into REFOK.
-xmprg rg pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* reference-good: a timer that runs once the kick has ended, long enough for VREFI to have
+* settled. A fast store ramp (50 us to 3.3 V) leaves the core at about twice its current for
+* some 0.2 ms, and VREFI, with the clamp's and power good's gates on it (some 4 pF) behind
+* R2, settles over about 1 ms; the LDO follows VREFI, so REFOK must come later than that.
+* MPRG is a stack of sixteen 0.42/20 units on pb (a single 0.42/20 copy took 0.6 uA in the
+* overshoot and raised REFOK within 50 us); it charges CRG (50 x 50, about 5 pF) to the
+* inverter's threshold some 2.5 ms after a 50 us ramp to 3.3 V at tt, when VREFI is within
+* 0.5%. MNRK holds rg low while the kick runs; MNLK, an off NMOS, leaks rg away only while
+* the core is dead. Two inverters square it into REFOK.
+xmprg_0 rgs1 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_1 rgs2 pb rgs1 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_2 rgs3 pb rgs2 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_3 rgs4 pb rgs3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_4 rgs5 pb rgs4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_5 rgs6 pb rgs5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_6 rgs7 pb rgs6 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_7 rgs8 pb rgs7 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_8 rgs9 pb rgs8 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_9 rgs10 pb rgs9 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_10 rgs11 pb rgs10 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_11 rgs12 pb rgs11 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_12 rgs13 pb rgs12 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_13 rgs14 pb rgs13 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_14 rgs15 pb rgs14 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg_15 rg pb rgs15 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmnlk rg VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xcrg  rg VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmnrk rg su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xcrg  rg VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmpi1 rgb rg VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmni1 rgb rg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmpi2 REFOK rgb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84

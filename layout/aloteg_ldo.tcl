@@ -84,10 +84,10 @@ for {set level 0} {$level < 5} {incr level} {
     set ring_y [expr {$y + 2.965}]
     m1bar [expr {$tree_x-1.3}] [expr {$ring_y-0.115}] 141.3 [expr {$ring_y+0.115}]
 }
-# fb: the last level's two outputs, carried to the OTA
+# FB: the last level's two outputs, carried to the OTA; a pin for power good
 set y_fb [expr {$tree_y - 4*$row_pitch - 5.4}]
 track $y_fb [px xs4_0 d] 142.0
-name_net fb metal3 142.0 $y_fb
+name_net FB metal3 142.0 $y_fb 1
 
 # taps to the first level: a metal 2 drop from each tap to its own track in the channel
 # above level 0, then across on metal 3

@@ -20,8 +20,8 @@ vama vst sta 0
 vamc vst stc 0
 xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 0 board_use
 xreg sta VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
-+ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp 0 aloteg_reg
-xclp stc 0 ib_clp VREF aloteg_clamp
++ FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp 0 REFSEL PGOOD vrs aloteg_reg
+xclp stc 0 ib_clp vrs aloteg_clamp
 xout VOUT 0 board_out
 cw_sta sta 0 60f
 
@@ -29,8 +29,8 @@ cw_sta sta 0 60f
 vamb vst stb 0
 xuseb VDDTb VTESTb CMPb SB0 SB1 SB2 SB3 SB4 FB0 FB1 FB2 FB3 FB4 0 board_use
 xregb stb voutb VREF VTESTb VDDTb CMPb SB0 SB1 SB2 SB3 SB4
-+ FB0 FB1 FB2 FB3 FB4 ib_clpb 0 aloteg_reg
-xclpb stb 0 ib_clpb VREF aloteg_clamp
++ FB0 FB1 FB2 FB3 FB4 ib_clpb 0 REFSELb PGOODb vrsb aloteg_reg
+xclpb stb 0 ib_clpb vrsb aloteg_clamp
 Vob vob 0 dc {vout_low} pwl(0 0 50u {vout_low})
 Rob vob voutb 1k
 xoutb voutb 0 board_out
@@ -42,7 +42,7 @@ vamd vst std 0
 xbiasc std 0 ibldoc ibcmpc ibclpc enc aloteg_bias
 xdcc ibcmpc ibcmpc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
 xdlc ibclpc ibclpc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-xldoc std voutc VREF ibldoc enh tc0 tc1 tc2 tc3 tc4 tbc0 tbc1 tbc2 tbc3 tbc4 0 aloteg_ldo
+xldoc std voutc VREF ibldoc enh tc0 tc1 tc2 tc3 tc4 tbc0 tbc1 tbc2 tbc3 tbc4 0 fbc aloteg_ldo
 Renh std enh 1k
 Rtc4 std tc4 1k
 Rbc0 std tbc0 1k

@@ -45,10 +45,26 @@ def test_known_answer(tmp_path):
     assert rows["coldstart_50mv"] == ["at most 20 ms", "not run", "not run", "not run", "model"]
     assert rows["sar_bench"][4] == "logic (Icarus)"
     assert rows["flow_violations"][4] == "OpenROAD flow"
-    # a row whose bench's deck is not in the tree yet is named so, not read as a schematic
-    assert rows["rail_selfref_trimmed"][1:] == ["not run", "not run", "not run", "bench not written"]
     assert "1f88e65" in text and "`signoff run x`" in text
     assert "old text" not in text and text.rstrip().endswith("kept")
+
+
+def test_bench_not_written(tmp_path):
+    # a row whose bench's deck is not in the tree is named so, not read as a schematic: the
+    # project's configurations and decks copied, with the self-referenced rail's deck gone
+    root = tmp_path / "project"
+    for part in ("signoff", "benches", "cells"):
+        shutil.copytree(ROOT / part, root / part)
+    (root / "benches" / "rail_selfref.spice").unlink()
+    sheet = tmp_path / "sheet.md"
+    shutil.copy(CASES / "sheet.md", sheet)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--commit", "1f88e65", "--command", "signoff run x",
+                           "--datasheet", str(sheet), "--root", str(root), str(CASES / "values.csv")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    rows = table(sheet.read_text())
+    assert rows["rail_selfref_trimmed"][1:] == ["not run", "not run", "not run", "bench not written"]
+    assert rows["rail_trimmed"][4] != "bench not written"
 
 
 def test_worst_in_both_orders():

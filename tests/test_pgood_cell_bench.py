@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "pgood_cell"
 
 def run(tmp_path, case):
     lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
-    lines = [line for line in lines if not line.startswith(("xdl ", "xdc "))]
+    lines = [line for line in lines if not line.startswith(("xdb ", "xdl ", "xdc "))]
     deck = tmp_path / "deck.spice"
     deck.write_text("\n".join(lines[:1] + (CASES / case).read_text().splitlines() + lines[1:]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
