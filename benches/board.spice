@@ -98,6 +98,13 @@ Bsink VOUT VSS I = v(lev)*tanh(v(VOUT)/50m)
 Cwl   VOUT VSS 5p
 .ends board_load
 
+* ---------------------------------------------------------------- power good's load
+* The host's input on PGOOD: 1 pF and 10 Mohm.
+.subckt board_pgood PGOOD VSS
+Rpg  PGOOD VSS 10meg
+Cpg  PGOOD VSS 1p
+.ends board_pgood
+
 * ---------------------------------------------------------------- in use: tester absent, fuses unprogrammed
 * The condition every bench uses when the part is in the patch. The tester's pins sit on
 * their pads: VDDT and VTEST float (1 Mohm stands for the pad's leakage, VDDT is held low

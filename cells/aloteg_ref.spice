@@ -84,37 +84,41 @@ xcr   VREFI VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsu  VSTORE su sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmk   pb su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 nf=1 ad=1 as=1 pd=5 ps=5
-* While su is high the kick drives every mirror hard and MP5 would charge VREFI toward the
-* store; MNVK holds VREFI at VSS until the kick has ended
-xmnvk VREFI su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
-* reference-good: a timer that runs once the kick has ended, long enough for VREFI to have
-* settled. A fast store ramp (50 us to 3.3 V) leaves the core at about twice its current for
-* some 0.2 ms, and VREFI, with the clamp's and power good's gates on it (some 4 pF) behind
-* R2, settles over about 1 ms; the LDO follows VREFI, so REFOK must come later than that.
-* MPRG is a stack of sixteen 0.42/20 units on pb (a single 0.42/20 copy took 0.6 uA in the
-* overshoot and raised REFOK within 50 us); it charges CRG (50 x 50, about 5 pF) to the
-* inverter's threshold some 2.5 ms after a 50 us ramp to 3.3 V at tt, when VREFI is within
-* 0.5%. MNRK holds rg low while the kick runs; MNLK, an off NMOS, leaks rg away only while
-* the core is dead. Two inverters square it into REFOK.
-xmprg_0 rgs1 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_1 rgs2 pb rgs1 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_2 rgs3 pb rgs2 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_3 rgs4 pb rgs3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_4 rgs5 pb rgs4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_5 rgs6 pb rgs5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_6 rgs7 pb rgs6 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_7 rgs8 pb rgs7 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_8 rgs9 pb rgs8 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_9 rgs10 pb rgs9 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_10 rgs11 pb rgs10 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_11 rgs12 pb rgs11 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_12 rgs13 pb rgs12 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_13 rgs14 pb rgs13 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_14 rgs15 pb rgs14 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmprg_15 rg pb rgs15 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xmnlk rg VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* reference-good: a timer that runs once the kick has ended, meant to outlast VREFI's
+* settling: VREFI, with the clamp's and power good's gates on it (some 2 to 4 pF) behind R2,
+* settles over about 1 ms, and the LDO follows it. MPC, a stack of sixteen 0.42/20 units on
+* pb (about 1 nA), feeds the diode MNTD (1/10); MNTT, its copy, pulls the same from MPT, and
+* MPRG mirrors it into CRG (50 x 50, about 5 pF). Its drain sits on a diode, so it draws no
+* gate charge out of pb as rg rises (with MPC's drain on rg itself, the stack leaving
+* saturation near the store dipped VREFI 4 mV for a millisecond). REFOK rises at tt 1.6 ms
+* after a 50 us ramp to 3.3 V and 1.8 ms after a 2 ms one, with VREFI settled; with a single 0.42/20 PMOS
+* on pb the kick's recovery raised it within 50 us, and with a faithful copy of MP3 into a
+* 1 pF timer at 0.17 ms, both while VREFI was still near the store.
+xmpc_0 tc1 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_1 tc2 pb tc1 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_2 tc3 pb tc2 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_3 tc4 pb tc3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_4 tc5 pb tc4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_5 tc6 pb tc5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_6 tc7 pb tc6 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_7 tc8 pb tc7 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_8 tc9 pb tc8 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_9 tc10 pb tc9 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_10 tc11 pb tc10 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_11 tc12 pb tc11 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_12 tc13 pb tc12 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_13 tc14 pb tc13 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_14 tc15 pb tc14 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmpc_15 td pb tc15 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmntd td td VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmntt pt td VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xmpt  pt pt VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmprg rg pt VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* MNRK holds rg low while the kick runs; MNLK, an off NMOS, leaks rg away only while the
+* core is dead. Two inverters square it into REFOK.
 xmnrk rg su VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xmnlk rg VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xcrg  rg VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xmpi1 rgb rg VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmni1 rgb rg VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84

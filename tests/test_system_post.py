@@ -24,8 +24,11 @@ def wave(points, step=10e-6, end=20e-3):
     return times, out
 
 
-def write(folder, time, vout, vstore, ibias, header="time v(vout) v(vstore) ibias_na"):
-    lines = [header] + [f"{t:.9e} {a:.9e} {b:.9e} {c:.9e}" for t, a, b, c in zip(time, vout, vstore, ibias)]
+def write(folder, time, vout, vstore, ibias, pgood=None, header="time v(vout) v(vstore) ibias_na v(pgood)"):
+    if pgood is None:
+        pgood = [0.0] * len(time)
+    lines = [header] + [f"{t:.9e} {a:.9e} {b:.9e} {c:.9e} {d:.9e}"
+                        for t, a, b, c, d in zip(time, vout, vstore, ibias, pgood)]
     (folder / "system.dat").write_text("\n".join(lines) + "\n")
 
 
@@ -101,6 +104,55 @@ def test_garbled_file_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     time, vout = wave([(0, 0), (20e-3, 1.2)])
-    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time), header="time v(vout) v(vstore) other")
+    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time), header="time v(vout) v(vstore) other v(pgood)")
     code, values = run(tmp_path)
     assert code != 0 and values == {}
+
+
+def test_missing_pgood_column_fails(tmp_path):
+    time, vout = wave([(0, 0), (20e-3, 1.2)])
+    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time),
+          header="time v(vout) v(vstore) ibias_na other")
+    code, values = run(tmp_path)
+    assert code != 0 and values == {}
+
+
+def ramp_to_good(rise_at):
+    """VOUT 0 to 1.2 V over 2 to 6 ms (1.14 V at 5.8 ms); PGOOD steps to VOUT at rise_at."""
+    time, vout = wave([(0, 0), (2e-3, 0), (6e-3, 1.2), (20e-3, 1.2)])
+    pgood = [v if t >= rise_at else 0.0 for t, v in zip(time, vout)]
+    return time, vout, pgood
+
+
+@pytest.mark.parametrize("rise_at, delay", [(6.1e-3, 0.3), (7.0e-3, 1.2)])
+def test_pgood_delay_known(tmp_path, rise_at, delay):
+    # 0.3 and 1.2 ms after VOUT passes 1.14 V at 5.8 ms: a factor of 2 or a swapped edge shows
+    time, vout, pgood = ramp_to_good(rise_at)
+    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time), pgood)
+    _, values = run(tmp_path)
+    assert float(values["pgood_delay_ms"]) == pytest.approx(delay, abs=0.02)
+    assert float(values["vout_peak_pct"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_pgood_high_too_early_fails(tmp_path):
+    # PGOOD follows VOUT from the start, so it stands above 0.1 V while VOUT is below 1.104 V
+    time, vout = wave([(0, 0), (2e-3, 0), (6e-3, 1.2), (20e-3, 1.2)])
+    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time), list(vout))
+    _, values = run(tmp_path)
+    assert values["pgood_delay_ms"] == "failed"
+
+
+def test_pgood_falls_before_end_fails(tmp_path):
+    time, vout, pgood = ramp_to_good(6.1e-3)
+    pgood = [0.0 if t > 15e-3 else p for t, p in zip(time, pgood)]
+    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time), pgood)
+    _, values = run(tmp_path)
+    assert values["pgood_delay_ms"] == "failed"
+
+
+def test_peak_above_settled(tmp_path):
+    # peak 1.26 V over a settled 1.20 V: 5%
+    time, vout = wave([(0, 0), (5e-3, 1.26), (6e-3, 1.20), (20e-3, 1.20)])
+    write(tmp_path, time, vout, [2.5] * len(time), [20.0] * len(time))
+    _, values = run(tmp_path)
+    assert float(values["vout_peak_pct"]) == pytest.approx(5.0, abs=0.01)
