@@ -13,7 +13,8 @@ module aloteg_coldstart_tb;
   real  emf, vstore, vout, i_load;
   real  i_harvest, i_bias, i_clamp, i_pass;
   real  emf_held, i_held;
-  logic bias_on, en;
+  logic bias_on, en, refok, pgood;
+  logic selfref = 0;
   logic step = 0;
 
   aloteg_harvest #(
@@ -34,7 +35,14 @@ module aloteg_coldstart_tb;
   aloteg_ldo #(
     .V_REG(LDO_V_REG), .R_OUT(LDO_R_OUT), .V_DROP(LDO_V_DROP), .G_LIM(LDO_G_LIM),
     .V_LIM0(LDO_V_LIM0), .F_UGF(LDO_F_UGF), .C_OUT(BOARD_C_OUT), .DT(DT)
-  ) ldo (.vstore(vstore), .vout(vout), .i_load(i_load), .en(en), .step(step), .i_pass(i_pass));
+  ) ldo (.vstore(vstore), .vout(vout), .i_load(i_load), .en(en && (!selfref || refok)), .step(step),
+         .i_pass(i_pass));
+
+  // self-referenced mode: the LDO's enable also waits for REFOK
+  aloteg_ref #(.V_ON(REF_V_ON), .T_OK(REF_T_OK)) ref0 (.vstore(vstore), .refok(refok));
+
+  aloteg_pgood #(.V_RISE(PGOOD_RISE * LDO_V_REG)) pg (.vout(vout), .en(en && (!selfref || refok)),
+                                                      .pgood(pgood));
 
   // the left-out grid point, held
   aloteg_harvest #(
@@ -42,7 +50,7 @@ module aloteg_coldstart_tb;
     .T_BUILD(HARVEST_T_BUILD)
   ) harvest_held (.emf(emf_held), .vstore(CHECK_VSTORE), .i_store(i_held));
 
-  real t_rail, t_store, vout_peak, v_before, v_min;
+  real t_rail, t_store, vout_peak, v_before, v_min, t_pass, t_good, t_start;
   integer trace = 0;
 
   // One time step of the board: the store and the output capacitor integrate their
@@ -70,15 +78,20 @@ module aloteg_coldstart_tb;
     #1000;
     emf = emf_set;
     t0 = $realtime;
+    t_start = t0;
     t = 0.0;
     t_rail = -1.0;
     t_store = -1.0;
+    t_pass = -1.0;
+    t_good = -1.0;
     vout_peak = 0.0;
     while (t < t_max && !(stop_at_store ? t_store >= 0.0 : t_rail >= 0.0)) begin
       advance();
       t = ($realtime - t0) * 1e-9;
       if (t_store < 0.0 && vstore >= V_STORE_GOAL) t_store = t;
       if (t_rail < 0.0 && bias_on && vout >= V_RAIL_PASS) t_rail = t;
+      if (t_pass < 0.0 && vout >= V_RAIL_PASS) t_pass = t;
+      if (t_good < 0.0 && pgood) t_good = t;
     end
   endtask
 
@@ -100,7 +113,11 @@ module aloteg_coldstart_tb;
       repeat (int'(3e-3 / DT)) begin
         advance();
         if (vout > vout_peak) vout_peak = vout;
+        if (t_good < 0.0 && pgood) t_good = ($realtime - t_start) * 1e-9;
       end
+      // PGOOD's rise after VOUT first passed 1.14 V (times from the EMF's step)
+      if (t_good >= 0.0) $display("pgood_delay_ms = %.5f", (t_good - t_pass) * 1e3);
+      else $display("pgood_delay_ms = never, PGOOD low 3 ms after VOUT passed 1.14 V");
       $display("vout_peak_v = %.5f", vout_peak);
       $display("vout_settled_v = %.5f", vout);
       v_before = vout;
@@ -112,8 +129,15 @@ module aloteg_coldstart_tb;
       end
       $display("droop_mv = %.4f", (v_before - v_min) * 1e3);
     end
+    if (t_rail < 0.0) $display("pgood_delay_ms = never, the rail never came up");
     $fclose(trace);
     trace = 0;
+
+    // 50 mV in the self-referenced mode: the LDO waits for REFOK as well as EN
+    selfref = 1;
+    coldstart(0.05, 40e-3, 0);
+    report("t_rail_selfref_ms", t_rail, 40e-3);
+    selfref = 0;
 
     // 40 mV and 25 mV: the store
     coldstart(0.04, 40e-3, 1);

@@ -133,3 +133,49 @@ module aloteg_ldo #(
   assign i_pass = !en ? 0.0 : (integral + g_loop * (target - vout) < 0.0) ? 0.0 :
                   (integral + g_loop * (target - vout) > limit) ? limit : integral + g_loop * (target - vout);
 endmodule
+
+// On-macro reference, in the self-referenced mode (REFSEL at VSTORE). Its core runs once
+// the store is above V_ON and REFOK rises T_OK after the core has started; a store below
+// V_ON stops the core and drops REFOK, and the next rise starts the timer again.
+module aloteg_ref #(
+  parameter real V_ON = 0.0,
+  parameter real T_OK = 0.0
+) (
+  input  real  vstore,
+  output logic refok
+);
+  logic core;
+  real  t_on;
+
+  initial begin
+    core = 0;
+    refok = 0;
+  end
+
+  always @(vstore) begin
+    if (vstore < V_ON) begin
+      core = 0;
+      refok = 0;
+    end else if (!core) begin
+      core = 1;
+      t_on = $realtime;
+    end else if (!refok && ($realtime - t_on) * 1e-9 >= T_OK) refok = 1;
+  end
+endmodule
+
+// Power good: high once VOUT has passed V_RISE with the LDO's enable high, low as the
+// enable falls. Its falling trip on a drooping VOUT is left to the transistor bench.
+module aloteg_pgood #(
+  parameter real V_RISE = 0.0
+) (
+  input  real  vout,
+  input  logic en,
+  output logic pgood
+);
+  initial pgood = 0;
+
+  always @(vout or en) begin
+    if (!en) pgood = 0;
+    else if (vout >= V_RISE) pgood = 1;
+  end
+endmodule

@@ -110,8 +110,29 @@ def regulator(c_out):
     simulate("regulator", compose((MODEL / "regulator.spice").read_text()))
     data = fit.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "regulator.dat",
                            ["v(vst)", "i(vama)", "i(vamc)", "i(Vob)", "v(VOUT)", "v(voutc)", "v(xreg.en)",
-                            "v(xreg.xbias.rs)"])
-    return regulator_parameters(data, c_out)
+                            "v(xreg.xbias.rs)", "v(PGOOD)", "v(xregs.refok)", "v(xregs.xref.rs)"])
+    found = regulator_parameters(data, c_out)
+    found.update(selfref_parameters(data, found["v_reg"]))
+    return found
+
+
+def selfref_parameters(data, v_reg):
+    """The on-macro reference's start and REFOK delay (instance S, REFSEL at its store) and
+    power good's rise (instance A) from the stepped-store regulator run."""
+    t, vst = data["time"], data["v(vst)"]
+    rs = data["v(xregs.xref.rs)"]
+    rs_held = fit.window_mean(t, rs, *OFF_HI)
+    t_core = fit.first_crossing(t, rs, 0.5 * rs_held, *BIAS_RAMP)
+    if rs_held < 0.02 or t_core is None:
+        raise BenchError("regulator: the on-macro reference did not start on the store's first ramp")
+    t_ok = fit.first_crossing(t, data["v(xregs.refok)"] - 0.5 * vst, 0.0, t_core, EN_RAMP[1])
+    if t_ok is None:
+        raise BenchError("regulator: REFOK did not rise before EN's ramp ended")
+    t_good = fit.first_crossing(t, data["v(PGOOD)"], 0.6, EN_RAMP[0], ON_HI[1])
+    if t_good is None:
+        raise BenchError("regulator: PGOOD did not rise on the way up")
+    return {"v_ref_on": float(np.interp(t_core, t, vst)), "t_refok": t_ok - t_core,
+            "pg_rise": float(np.interp(t_good, t, data["v(VOUT)"])) / v_reg}
 
 
 def regulator_parameters(data, c_out):
@@ -202,6 +223,7 @@ def write_parameters(path, harvest, build, reg, ugf, c_store, c_out):
         "CLAMP_G_LEAK": reg["g_leak"], "CLAMP_V_KNEE": reg["v_knee"], "CLAMP_G_SHUNT": reg["g_shunt"],
         "LDO_V_REG": reg["v_reg"], "LDO_R_OUT": reg["r_out"], "LDO_V_DROP": reg["v_drop"],
         "LDO_G_LIM": reg["g_lim"], "LDO_V_LIM0": reg["v_lim0"], "LDO_F_UGF": ugf,
+        "REF_V_ON": reg["v_ref_on"], "REF_T_OK": reg["t_refok"], "PGOOD_RISE": reg["pg_rise"],
         "CHECK_EMF": CHECK_EMF, "CHECK_VSTORE": CHECK_VSTORE,
     }
     lines = [f"// {os.environ.get('SIGNOFF_CORNER', '?')}: fitted by model/characterize.py"]
@@ -240,7 +262,8 @@ def model_figures(text):
         if not np.isfinite(number):
             raise BenchError(f"model printed {line!r}")
         found[name] = number
-    for name in ("t_rail_ms", "t_store_ms", "t_store_25mv_ms", "i_store_model_ua"):
+    for name in ("t_rail_ms", "t_store_ms", "t_store_25mv_ms", "i_store_model_ua", "t_rail_selfref_ms",
+                 "pgood_delay_ms"):
         if name not in found:
             raise BenchError(f"the model printed no {name}; see model.log")
     return found
@@ -304,6 +327,11 @@ def main():
     show("r_rail_mohm", reg["r_rail"] * 1e-6, 4)
     show("ugf_khz", ugf * 1e-3, 4)
     show("pm_deg", pm, 4)
+    show("v_ref_on_v", reg["v_ref_on"])
+    show("t_refok_ms", reg["t_refok"] * 1e3, 4)
+    show("pgood_rise_pct", reg["pg_rise"] * 100, 4)
+    for name in ("t_rail_selfref_ms", "pgood_delay_ms"):
+        show(name, figures.get(name))
     for name in ("vout_peak_v", "droop_mv", "t_store_50mv_ms"):
         if name in figures:
             show(f"model_{name}", figures[name])

@@ -1,4 +1,4 @@
-model regulator: bias start, EN, store drain, clamp, start-up pass current and dropout on a stepped store
+model regulator: bias start, EN, store drain, clamp, start-up pass current, dropout, the reference's start and power good on a stepped store
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/board.spice
@@ -24,6 +24,20 @@ xreg sta VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
 xclp stc 0 ib_clp vrs aloteg_clamp
 xout VOUT 0 board_out
 cw_sta sta 0 60f
+
+* power good's load, on A's PGOOD
+xpgl PGOOD 0 board_pgood
+
+* S: the same regulator with REFSEL strapped to its store and the VREF pin open, for the
+* on-macro reference's start and REFOK
+vams vst sts 0
+xuses VDDTs VTESTs CMPs SS0 SS1 SS2 SS3 SS4 FS0 FS1 FS2 FS3 FS4 0 board_use
+xregs sts VOUTs vpins VTESTs VDDTs CMPs SS0 SS1 SS2 SS3 SS4
++ FS0 FS1 FS2 FS3 FS4 ib_clps 0 sts PGOODs vrss aloteg_reg
+xclps sts 0 ib_clps vrss aloteg_clamp
+rpins vpins 0 1meg
+xouts VOUTs 0 board_out
+cw_sts sts 0 60f
 
 * B: the same regulator with VOUT held low, for the pass current while the rail charges
 vamb vst stb 0
@@ -74,6 +88,7 @@ Iloadc voutc 0 dc 10u pwl(0 0 50u 10u)
 Cwlc voutc 0 5p
 
 .save v(vst) i(vama) i(vamc) i(vamb) i(vamd) i(Vob) v(VOUT) v(voutc) v(xreg.en) v(xreg.xbias.rs)
+.save v(PGOOD) v(xregs.refok) v(xregs.xref.rs)
 .tran 2u 17.05m 0 10u uic
 
 .control
@@ -82,5 +97,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata regulator.dat v(vst) i(vama) i(vamc) i(vamb) i(vamd) i(Vob) v(VOUT) v(voutc) v(xreg.en) v(xreg.xbias.rs)
++ v(PGOOD) v(xregs.refok) v(xregs.xref.rs)
 .endc
 .end

@@ -203,12 +203,47 @@ def test_compose_fills_paths_and_puts_overrides_last(monkeypatch):
 
 
 def test_model_figures_never_and_missing():
-    text = "t_rail_ms = never, store 1.9 V\nt_store_ms = 3.5\nt_store_25mv_ms = 9.4\ni_store_model_ua = 14.7\n"
+    text = ("t_rail_ms = never, store 1.9 V\nt_store_ms = 3.5\nt_store_25mv_ms = 9.4\ni_store_model_ua = 14.7\n"
+            "t_rail_selfref_ms = never, store 1.9 V\npgood_delay_ms = never, the rail never came up\n")
     found = characterize.model_figures(text)
     assert found["t_rail_ms"] is None
     assert found["t_store_ms"] == 3.5
+    assert found["pgood_delay_ms"] is None
     with pytest.raises(characterize.BenchError):
         characterize.model_figures("t_rail_ms = 6.5\n")
+
+
+def selfref_run(refok_at=1.8e-3, good_at=4.2e-3):
+    """A stepped-store run as model/regulator.spice writes it: the store up 0 to 2 V over
+    0.05 to 0.75 ms then held, the reference's rs at 80 mV once the store passes 1.0 V
+    (0.4 ms), REFOK with the store from refok_at, VOUT 0 to 1.2 V over 3 to 5 ms, PGOOD
+    with VOUT from good_at."""
+    time = np.linspace(0.0, 12e-3, 12001)
+    vst = np.interp(time, [0, 0.05e-3, 0.75e-3, 12e-3], [0, 0.0, 2.0, 2.0])
+    rs = np.where(vst >= 1.0 - 1e-9, 0.08, 0.0)
+    refok = np.where(time >= refok_at, vst, 0.0)
+    vout = np.interp(time, [0, 3e-3, 5e-3, 12e-3], [0, 0, 1.2, 1.2])
+    pgood = np.where(time >= good_at, vout, 0.0)
+    return {"time": time, "v(vst)": vst, "v(xregs.xref.rs)": rs, "v(xregs.refok)": refok,
+            "v(VOUT)": vout, "v(PGOOD)": pgood}
+
+
+def test_selfref_parameters_known_answer():
+    # the store passes 1.0 V at 0.4 ms; REFOK 1.4 ms later; PGOOD with VOUT at 0.72 V, 0.6 of 1.2 V
+    found = characterize.selfref_parameters(selfref_run(), 1.2)
+    assert found["v_ref_on"] == pytest.approx(1.0, abs=0.01)
+    assert found["t_refok"] == pytest.approx(1.4e-3, abs=2e-6)
+    assert found["pg_rise"] == pytest.approx(0.6, abs=0.002)
+    later = characterize.selfref_parameters(selfref_run(refok_at=2.8e-3, good_at=4.5e-3), 1.2)
+    assert later["t_refok"] == pytest.approx(2.4e-3, abs=2e-6)
+    assert later["pg_rise"] == pytest.approx(0.75, abs=0.002)
+
+
+def test_selfref_parameters_need_refok():
+    run = selfref_run()
+    run["v(xregs.refok)"] = np.zeros_like(run["time"])
+    with pytest.raises(characterize.BenchError):
+        characterize.selfref_parameters(run, 1.2)
 
 
 # ---------------------------------------------------------------- the SystemVerilog model
@@ -253,3 +288,35 @@ def test_bench_exits_nonzero_when_ngspice_fails(tmp_path):
     assert done.returncode != 0
     assert "ngspice failed" in done.stderr
     assert "t_rail_ms" not in done.stdout
+
+
+def rail_params(ref_t_ok, pgood_rise):
+    """10 uA from 100 us on, the bias at 0.5 V, EN at 1.5 V (3.4 ms), the reference's core
+    at 0.5 V (1.2 ms) and its REFOK ref_t_ok later."""
+    params = (CASES / "model_params_constant.svh").read_text()
+    for old, new in (("BIAS_V_ON = 100.0", "BIAS_V_ON = 0.5"), ("EN_V_RISE = 110.0", "EN_V_RISE = 1.5"),
+                     ("EN_V_FALL = 90.0", "EN_V_FALL = 1.2"), ("REF_V_ON = 100.0", "REF_V_ON = 0.5"),
+                     ("REF_T_OK = 1e-3", f"REF_T_OK = {ref_t_ok}"),
+                     ("PGOOD_RISE = 0.955", f"PGOOD_RISE = {pgood_rise}")):
+        assert old in params
+        params = params.replace(old, new)
+    return params
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not on PATH")
+def test_model_selfref_waits_for_refok(tmp_path):
+    # REFOK 10 ms after the core starts (11.2 ms) holds the rail back past the VREF pin's
+    # mode's (about 8.9 ms here); with REFOK at once the two modes start alike
+    found = run_model(tmp_path, rail_params(10e-3, 0.955))
+    assert found["t_rail_ms"] is not None and found["t_rail_selfref_ms"] > 11.2
+    assert found["t_rail_selfref_ms"] > found["t_rail_ms"] + 1.0
+    same = run_model(tmp_path, rail_params(1e-6, 0.955))
+    assert same["t_rail_selfref_ms"] == pytest.approx(same["t_rail_ms"], abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not on PATH")
+def test_model_pgood_delay_sign(tmp_path):
+    # PGOOD at 95.5% of 1.2 V (1.146 V) rises after VOUT passes 1.14 V, at 90% before it
+    after = run_model(tmp_path, rail_params(1e-6, 0.955))
+    before = run_model(tmp_path, rail_params(1e-6, 0.90))
+    assert after["pgood_delay_ms"] > 0 > before["pgood_delay_ms"]

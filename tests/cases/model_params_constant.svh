@@ -29,3 +29,6 @@ localparam real LDO_V_LIM0 = 1.0;
 localparam real LDO_F_UGF = 5e3;
 localparam real CHECK_EMF = 0.05;
 localparam real CHECK_VSTORE = 2.0;
+localparam real REF_V_ON = 100.0;
+localparam real REF_T_OK = 1e-3;
+localparam real PGOOD_RISE = 0.955;
