@@ -17,7 +17,8 @@ xdc   ibc ibc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 
 * the sequence: EN low while VOUT rises from 0 to 1.0 V (0 to 2 ms); EN high, VOUT down to
 * 0.3 V and back to 1.0 V (2 to 4 ms); VOUT up to 1.2 V over 10 ms (the rise), held, down
 * to 1.08 V over 10 ms (the fall), back to 1.2 V; EN falls at 28 ms with VOUT held (a
-* brown-out of the store)
+* brown-out of the store), and PGOOD is read low from 29 ms, since the cell holds it through
+* drops of EN shorter than about 0.5 ms
 ven EN 0 pwl(0 0 2m 0 2.001m {vdd} 28m {vdd} 28.001m 0)
 vout VOUT 0 pwl(0 0 2m 1.0 2.5m 0.3 4m 1.0 14m 1.2 16m 1.2 26m 1.08 27m 1.2)
 efb FB 0 VOUT 0 {1/1.2}
@@ -37,7 +38,7 @@ meas tran v_r find v(VOUT) at=t_r
 meas tran v_f find v(VOUT) at=t_f
 meas tran low_a max v(PGOOD) from=0 to=2m
 meas tran low_b max v(PGOOD) from=2.05m to=4m
-meas tran low_c max v(PGOOD) from=28.5m to=30m
+meas tran low_c max v(PGOOD) from=29m to=30m
 meas tran high_on min v(PGOOD) from=15m to=16m
 meas tran i_on avg i(vamp) from=15m to=16m
 meas tran i_off avg i(vamp) from=1.5m to=2m

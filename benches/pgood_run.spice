@@ -9,7 +9,8 @@
 * high the 1 uA would flow through its pull-up into VOUT, which only the string unloads.
 * The store: from rest to 3.3 V in 50 us, held 1 ms while the bias and the rail start, down
 * at 1 V/ms to 0.5 V above {vdd} and at 0.1 V/ms to {vdd} (as benches/instore.spice), held;
-* at tb a brown-out: the store falls to 1.2 V over 1 ms while VOUT is held.
+* at tb a brown-out: the store falls to 1.2 V over 1 ms while VOUT is held, then stays there
+* 2 ms.
 .param vkn={min(3.3,vdd+0.5)} tkn={1m+(3.3-vkn)*1m+1u} tset={tkn+(vkn-vdd)*10m+1u}
 .param t1={tset+1m} tb={t1+9.7m}
 Vsup sp VSS dc {vdd} pwl(0 0 50u 3.3 1m 3.3 {tkn} {vkn} {tset} {vdd} {tb} {vdd} {tb+1m} 1.2)
@@ -43,13 +44,13 @@ Sfo fo VOUT sw VSS swforce
 .model swforce sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .save v(VSTORE) v(VOUT) v(PGOOD) v(xreg.enl) v(xreg.en) v(vrs) v(xreg.fb)
-.save @m.xreg.xpg.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xreg.xpg.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xreg.xpg.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id]
 .csparam t1c={t1} tbc={tb} vddc={vdd}
 .control
 set num_threads=1
 * from rest; pause just before t1 for the rail's settled value
 let tpause = t1c - 10u
-let tstop = tbc + 1.2m
+let tstop = tbc + 3m
 stop when time > $&tpause
 tran 2u $&tstop 0 10u uic
 let k = length(time) - 1
@@ -80,15 +81,17 @@ meas tran t_b0 when v(VOUT)=1.0 fall=1 from=$&tba to=$&tbb
 meas tran t_b1 when v(VOUT)=1.0 rise=1 from=$&tba to=$&tbb
 meas tran low_b max v(PGOOD) from=$&t_b0 to=$&t_b1
 meas tran en_b min v(xreg.enl) from=$&t_b0 to=$&t_b1
-* the brown-out: low from 20 us after EN has fallen to the end (store down to 1.2 V)
-let tcb = tbc + 1.2m
+* the brown-out: low from 1 ms after EN has fallen (power good holds through drops of EN
+* shorter than about 0.5 ms) to the end, the store down at 1.2 V
+let tcb = tbc + 3m
 meas tran t_c when v(xreg.enl)=0.6 fall=1 from=$&tbc to=$&tcb
-let t_c20 = t_c + 20u
-meas tran low_c max v(PGOOD) from=$&t_c20 to=$&tcb
-* the cell's store current: its tail, the only DC path from the store (its gates are
-* static), over the 0.5 ms before t1 with the rail good
+let t_c1 = t_c + 1m
+meas tran low_c max v(PGOOD) from=$&t_c1 to=$&tcb
+* the cell's store current: its tail and the EN hold's discharge, its only DC paths from the
+* store (its gates are static), over the 0.5 ms before t1 with the rail good
 let tia = t1c - 0.5m
 meas tran i_tail avg @m.xreg.xpg.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] from=$&tia to=$&tpause
+meas tran i_hold avg @m.xreg.xpg.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id] from=$&tia to=$&tpause
 if en_t1 < 0.8*vddc
   echo "pgood: EN low at the end of the start"
 else
@@ -104,7 +107,7 @@ else
     let low_max_v = max(max(low_a, low_b), low_c)
     print low_max_v
   end
-  let current_na = 1e9*i_tail
+  let current_na = 1e9*(i_tail + i_hold)
   print current_na
 end
 .endc
