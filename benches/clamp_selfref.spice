@@ -1,14 +1,14 @@
-clampsr: the clamp at 250 uA and at its knee on the macro's own VREFI, trimmed, and its store ramp from rest, REFSEL at VSTORE
+clampsr: the clamp at 250 uA and at its knee on the macro's own VREFI, trimmed, REFSEL at VSTORE
 .include $ROOT/benches/board.spice
-.param ishunt=250e-6 tramp=5m
+.param ishunt=250e-6
 
 * As benches/clamp.spice, but each clamp's reference is the macro's VREFI through the
 * reference select with REFSEL strapped to its store: aloteg_ref powered through the
 * select's switch, VREFI through the select's transmission gate into the clamp's VREF. The
 * trim bits stand for the trim select's outputs (VCVS of the store, gain 1 or 0). Cases A
 * and C are trimmed as the tester trims the macro: at 27 C, the code whose VREFI is nearest
-* 1.0 V (benches/ref.spice's rule); then they run at the corner's temperature. D ramps from
-* rest on the mid code (the fuses are read only once the rail is up).
+* 1.0 V (benches/ref.spice's rule); then they run at the corner's temperature. The store's
+* ramp from rest is benches/clamp_ramp_selfref.spice.
 .subckt clamp_bias VSTORE VSS IB_CLP
 xbias VSTORE VSS ibl ibc IB_CLP en aloteg_bias
 xdl   ibl ibl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
@@ -29,6 +29,12 @@ cpin  vpin VSS 1p
 cw_vrs VRS VSS 30f
 .ends clamp_ref
 
+* The references of A and C run from a 3.3 V supply of their own rather than from the
+* current-fed stores (3.28 and 3.5 V): VREFI moves 0.16% over 1.75 to 3.3 V, and on the
+* current-fed store the operating points of the trim search landed with the reference in its
+* zero state in about one of four ops at ff_hot.
+vsref sref 0 dc 3.3
+
 * A: store fed with {ishunt}; VPROBE is the only path from the store to the clamp
 ifeed 0 sta dc {ishunt}
 rfeed sta 0 1g
@@ -38,17 +44,17 @@ xcla  pa 0 iba vra aloteg_clamp
 cw_a  pa 0 60f
 xhbi  sh 0 board_hold vset=3.3
 xbia  sh 0 iba clamp_bias
-xra   pa 0 vra ta0 ta1 ta2 ta3 ta4 tba0 tba1 tba2 tba3 tba4 clamp_ref
-eta0 ta0 0 pa 0 0
-eta1 ta1 0 pa 0 0
-eta2 ta2 0 pa 0 0
-eta3 ta3 0 pa 0 0
-eta4 ta4 0 pa 0 1
-etba0 tba0 0 pa 0 1
-etba1 tba1 0 pa 0 1
-etba2 tba2 0 pa 0 1
-etba3 tba3 0 pa 0 1
-etba4 tba4 0 pa 0 0
+xra   sref 0 vra ta0 ta1 ta2 ta3 ta4 tba0 tba1 tba2 tba3 tba4 clamp_ref
+eta0 ta0 0 sref 0 0
+eta1 ta1 0 sref 0 0
+eta2 ta2 0 sref 0 0
+eta3 ta3 0 sref 0 0
+eta4 ta4 0 sref 0 1
+etba0 tba0 0 sref 0 1
+etba1 tba1 0 sref 0 1
+etba2 tba2 0 sref 0 1
+etba3 tba3 0 sref 0 1
+etba4 tba4 0 sref 0 0
 
 * C: store fed with 1 uA for the knee, as A
 ifeedc 0 stc dc 1u
@@ -58,46 +64,25 @@ vamc  stc pc 0
 xclc  pc 0 ibc vrc aloteg_clamp
 cw_c  pc 0 60f
 xbic  sh 0 ibc clamp_bias
-xrc   pc 0 vrc tc0 tc1 tc2 tc3 tc4 tbc0 tbc1 tbc2 tbc3 tbc4 clamp_ref
-etc0 tc0 0 pc 0 0
-etc1 tc1 0 pc 0 0
-etc2 tc2 0 pc 0 0
-etc3 tc3 0 pc 0 0
-etc4 tc4 0 pc 0 1
-etbc0 tbc0 0 pc 0 1
-etbc1 tbc1 0 pc 0 1
-etbc2 tbc2 0 pc 0 1
-etbc3 tbc3 0 pc 0 1
-etbc4 tbc4 0 pc 0 0
-
-* D: from rest, the harvest charges the store from 0 to about 2.1 V over {tramp}, as in
-* benches/clamp.spice, with the clamp on VREFI at the mid code; the feed carries the bias's
-* and the reference's 0.2 uA on top
-.param iramp={2.1*22n/tramp + 0.2u}
-isd   0 std dc 0 pwl(0 0 1u {iramp} {tramp} {iramp} {tramp+100u} 0)
-rsd   std 0 1g
-xstd  std 0 board_store
-vamd  std pd 0
-xcld  pd 0 ibd vrd aloteg_clamp
-cw_d  pd 0 60f
-xbid  std 0 ibd clamp_bias
-xrd   std 0 vrd td0 td1 td2 td3 td4 tbd0 tbd1 tbd2 tbd3 tbd4 clamp_ref
-etd0 td0 0 std 0 0
-etd1 td1 0 std 0 0
-etd2 td2 0 std 0 0
-etd3 td3 0 std 0 0
-etd4 td4 0 std 0 1
-etbd0 tbd0 0 std 0 1
-etbd1 tbd1 0 std 0 1
-etbd2 tbd2 0 std 0 1
-etbd3 tbd3 0 std 0 1
-etbd4 tbd4 0 std 0 0
+xrc   sref 0 vrc tc0 tc1 tc2 tc3 tc4 tbc0 tbc1 tbc2 tbc3 tbc4 clamp_ref
+etc0 tc0 0 sref 0 0
+etc1 tc1 0 sref 0 0
+etc2 tc2 0 sref 0 0
+etc3 tc3 0 sref 0 0
+etc4 tc4 0 sref 0 1
+etbc0 tbc0 0 sref 0 1
+etbc1 tbc1 0 sref 0 1
+etbc2 tbc2 0 sref 0 1
+etbc3 tbc3 0 sref 0 1
+etbc4 tbc4 0 sref 0 0
 
 * on-state guesses: cores running, clamps near their knee
 .nodeset v(xbia.xbias.pb)=2.38 v(xbia.xbias.nb)=0.67 v(xbia.xbias.rs)=0.085 v(xbia.xbias.su)=0
 + v(xbic.xbias.pb)=2.38 v(xbic.xbias.nb)=0.67 v(xbic.xbias.rs)=0.085 v(xbic.xbias.su)=0
+* the references running: core near 4.5 nA (rs 77 mV)
 .nodeset v(xra.xref.nb)=0.6 v(xrc.xref.nb)=0.6 v(xra.vrefi)=1.0 v(xrc.vrefi)=1.0
-+ v(xra.xref.su)=0 v(xrc.xref.su)=0
++ v(xra.xref.su)=0 v(xrc.xref.su)=0 v(xra.xref.rs)=0.077 v(xrc.xref.rs)=0.077
++ v(xra.xref.md)=0.35 v(xrc.xref.md)=0.35
 .nodeset v(xcla.tap)=1.13 v(xcla.d2)=2.27 v(xcla.tp)=0.35 v(xcla.sn)=0.6
 + v(xcla.n1)=2.8 v(xcla.n2)=2.2 v(xcla.n3)=1.6
 + v(xcla.m1)=2.2 v(xcla.m2)=2.7 v(xcla.pr)=2.4
@@ -105,10 +90,9 @@ etbd4 tbd4 0 std 0 0
 + v(xclc.n1)=2.7 v(xclc.n2)=2.1 v(xclc.n3)=1.5
 + v(xclc.m1)=2.1 v(xclc.m2)=2.6 v(xclc.pr)=2.3
 
-.save v(sta) v(pa) v(stc) v(std) i(vprobe) i(vamc) i(vamd) v(vra) v(vrc) v(xra.vrefi) v(xrc.vrefi)
-.save v(xbia.xbias.nb) v(xbic.xbias.nb) v(xbid.xbias.nb) v(xra.xref.nb) v(xrc.xref.nb) v(xrd.xref.nb)
+.save v(sta) v(pa) v(stc) i(vprobe) i(vamc) v(vra) v(vrc) v(xra.vrefi) v(xrc.vrefi)
+.save v(xbia.xbias.nb) v(xbic.xbias.nb) v(xra.xref.nb) v(xrc.xref.nb)
 
-.csparam tendc={tramp+1m}
 .control
 set num_threads=1
 setplot const
@@ -187,6 +171,10 @@ while const.pass < 8
   let const.g = 1 - const.b
   alter etbc0 gain = $&const.g
   op
+  * a reference in its zero state at any pass makes the search, and the figures, void
+  if v(xra.xref.nb) < 0.3 | v(xrc.xref.nb) < 0.3
+    let const.ok_ref = 0
+  end
   if const.pass < 5
     if v(xra.vrefi) <= 1.0
       let const.ma = const.ta
@@ -219,9 +207,8 @@ let i_knee_ua = 1e6*i(vamc)
 print i_clamp_ua
 print i_knee_ua
 * a bias or a reference in its zero state gives no figure
-if v(xra.xref.nb) < 0.3 | v(xrc.xref.nb) < 0.3
-  let const.ok_ref = 0
-  echo "clampsr: a reference is in its zero state"
+if const.ok_ref < 1
+  echo "clampsr: a reference was in its zero state in the trim search or the figures' run"
 end
 set ok_a = 0
 if v(xbia.xbias.nb) > 0.5 & const.ok_ref > 0
@@ -255,28 +242,5 @@ else
   echo "clampsr: no loop crossover found"
 end
 
-* the ramp from rest at the corner's temperature, Gear as in benches/clamp.spice; the
-* clamp's current as its charge over each 5 us
-option method=gear
-tran 5u $&tendc 0 20u
-meas tran v_ramp_top_v max v(std)
-meas tran nb_d find v(xbid.xbias.nb) at=$&tendc
-meas tran nr_d find v(xrd.xref.nb) at=$&tendc
-* both the bias and the reference must have started, or the case proves nothing
-set ok_d = 0
-if nb_d > 0.5 & nr_d > 0.3
-  set ok_d = 1
-  print v_ramp_top_v
-end
-let q = integ(i(vamd))
-linearize q
-let n = length(q)
-let a = (q[1,n-1] - q[0,n-2])/5u
-if $ok_d > 0
-  let i_ramp_max_na = 1e9*vecmax(a)
-  print i_ramp_max_na
-else
-  echo "clampsr: the bias or the reference did not start in the ramp"
-end
 .endc
 .end

@@ -18,7 +18,7 @@ xdc   ibc ibc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 
 * 0.3 V and back to 1.0 V (2 to 4 ms); VOUT up to 1.2 V over 10 ms (the rise), held, down
 * to 1.08 V over 10 ms (the fall), back to 1.2 V; EN falls at 28 ms with VOUT held (a
 * brown-out of the store), and PGOOD is read low from 29 ms, since the cell holds it through
-* drops of EN shorter than about 0.5 ms
+* drops of EN shorter than about 0.1 ms
 ven EN 0 pwl(0 0 2m 0 2.001m {vdd} 28m {vdd} 28.001m 0)
 vout VOUT 0 pwl(0 0 2m 1.0 2.5m 0.3 4m 1.0 14m 1.2 16m 1.2 26m 1.08 27m 1.2)
 efb FB 0 VOUT 0 {1/1.2}

@@ -9,11 +9,13 @@
 * high the 1 uA would flow through its pull-up into VOUT, which only the string unloads.
 * The store: from rest to 3.3 V in 50 us, held 1 ms while the bias and the rail start, down
 * at 1 V/ms to 0.5 V above {vdd} and at 0.1 V/ms to {vdd} (as benches/instore.spice), held;
-* at tb a brown-out: the store falls to 1.2 V over 1 ms while VOUT is held, then stays there
-* 2 ms.
+* at tb a brown-out: the store falls to 1.6 V over 1 ms while VOUT is held, then stays there
+* 2 ms. The low states are read with the store at 1.6 V or above, the lowest store at which
+* the macro's references are valid (architecture 8.2): below it no gate driven from the
+* store turns on at ss_cold, and PGOOD's pull-down with it.
 .param vkn={min(3.3,vdd+0.5)} tkn={1m+(3.3-vkn)*1m+1u} tset={tkn+(vkn-vdd)*10m+1u}
 .param t1={tset+1m} tb={t1+9.7m}
-Vsup sp VSS dc {vdd} pwl(0 0 50u 3.3 1m 3.3 {tkn} {vkn} {tset} {vdd} {tb} {vdd} {tb+1m} 1.2)
+Vsup sp VSS dc {vdd} pwl(0 0 50u 3.3 1m 3.3 {tkn} {vkn} {tset} {vdd} {tb} {vdd} {tb+1m} 1.6)
 Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
 xout VOUT VSS board_out
@@ -60,11 +62,10 @@ print vo_set
 alter vho dc = $&vo_set
 delete all
 resume
-* the rise from 0: low from the store's passing 1.2 V (the brown-out's end; below it no
-* pull-down from the store can conduct) until VOUT first passes 1.0 V
-meas tran t_st12 when v(VSTORE)=1.2 rise=1
+* the rise from 0: low from the store's passing 1.6 V until VOUT first passes 1.0 V
+meas tran t_st16 when v(VSTORE)=1.6 rise=1
 meas tran t_1v0 when v(VOUT)=1.0 rise=1
-meas tran low_a max v(PGOOD) from=$&t_st12 to=$&t_1v0
+meas tran low_a max v(PGOOD) from=$&t_st16 to=$&t_1v0
 * the trips
 let tfa = t1c + 0.2m
 let tfb = t1c + 3.4m
@@ -82,7 +83,7 @@ meas tran t_b1 when v(VOUT)=1.0 rise=1 from=$&tba to=$&tbb
 meas tran low_b max v(PGOOD) from=$&t_b0 to=$&t_b1
 meas tran en_b min v(xreg.enl) from=$&t_b0 to=$&t_b1
 * the brown-out: low from 1 ms after EN has fallen (power good holds through drops of EN
-* shorter than about 0.5 ms) to the end, the store down at 1.2 V
+* shorter than about 0.1 ms) to the end, the store down at 1.6 V
 let tcb = tbc + 3m
 meas tran t_c when v(xreg.enl)=0.6 fall=1 from=$&tbc to=$&tcb
 let t_c1 = t_c + 1m

@@ -1,6 +1,6 @@
 * aloteg_pgood: power good, PGOOD in the VOUT domain, high while EN is high and the LDO's
 * feedback FB stands above a fixed fraction of the reference VREF; a drop of EN shorter than
-* about 0.5 ms leaves it high
+* about 0.1 ms leaves it high
 .subckt aloteg_pgood VSTORE VOUT FB VREF EN NB VSS PGOOD
 
 * bias: NB is the gate of the LDO's bias diode (MNB, 5/4 at 20 nA); MT, half of it at the
@@ -28,13 +28,14 @@ xmni1 g1 o VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.21 as=0.21 
 * EN, held through its short drops: near EN's fall the store's ripple toggles EN every
 * 10 us or so while the LDO refills the rail in bursts (the cold start at 50 mV, tt), and
 * PGOOD followed each drop. ed follows EN up at once (MPU) and falls only after EN has
-* stayed low some 0.5 ms: MND, a 0.42/20 copy of the LDO's bias diode (about 0.3 nA),
-* discharges CED (about 200 fF) from the store to the NAND's threshold.
+* stayed low some 0.1 to 0.3 ms: MND, a 0.42/20 copy of the LDO's bias diode (about
+* 0.3 nA), discharges CED (5 x 5, about 50 fF) from the store to the NAND's threshold. With
+* 200 fF the hold reached 1 ms at ss_cold in a brown-out.
 xmpe  enb EN VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmne  enb EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmpu  ed enb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmnd  ed NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-xced  ed VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xced  ed VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * pgb = NAND(g1, ed): low while the rail is good and EN is high
 xmpn1 pgb g1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmpn2 pgb ed VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
