@@ -8,13 +8,15 @@
 * every low state is read while its pull-down sinks 1 uA (architecture 8.4); with PGOOD
 * high the 1 uA would flow through its pull-up into VOUT, which only the string unloads.
 * The store: from rest to 3.3 V in 50 us, held 1 ms while the bias and the rail start, down
-* at 1 V/ms to 0.5 V above {vdd} and at 0.1 V/ms to {vdd} (as benches/instore.spice), held;
+* at 1 V/ms to {vdd} or to 2.3 V, and below 2.3 V at 0.1 V/ms (as benches/instore.spice's
+* slow part, which keeps EN high at a 2.0 V store), held 1.7 ms before t1 (the rail starts
+* about 1.6 ms after the store in the self-referenced mode, when REFOK rises);
 * at tb a brown-out: the store falls to 1.6 V over 1 ms while VOUT is held, then stays there
 * 2 ms. The low states are read with the store at 1.6 V or above, the lowest store at which
 * the macro's references are valid (architecture 8.2): below it no gate driven from the
 * store turns on at ss_cold, and PGOOD's pull-down with it.
-.param vkn={min(3.3,vdd+0.5)} tkn={1m+(3.3-vkn)*1m+1u} tset={tkn+(vkn-vdd)*10m+1u}
-.param t1={tset+1m} tb={t1+9.7m}
+.param vkn={max(vdd,2.3)} tkn={1m+(3.3-vkn)*1m+1u} tset={tkn+(vkn-vdd)*10m+1u}
+.param t1={tset+1.7m} tb={t1+9.7m}
 Vsup sp VSS dc {vdd} pwl(0 0 50u 3.3 1m 3.3 {tkn} {vkn} {tset} {vdd} {tb} {vdd} {tb+1m} 1.6)
 Rsup sp VSTORE 10
 xstore VSTORE VSS board_store
