@@ -11,10 +11,11 @@ xmnt tail IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=1 ad=20 as=20 pd=8
 * input pair, weak inversion, gm about 1.5 uS; drawn as A B B A of 10 um fingers between dummies
 xmni1 d1 FB tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=10 as=10 pd=41 ps=41
 xmni2 g VREF tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=10 as=10 pd=41 ps=41
-* PMOS mirror, A B B A of 2 um fingers; L 0.7 keeps the OTA's gain near 50 so the gate pole
-* stays above the 10 uA crossover
-xmpl1 d1 d1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.7 nf=1 ad=2 as=2 pd=9 ps=9
-xmpl2 g d1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.7 nf=1 ad=2 as=2 pd=9 ps=9
+* PMOS mirror, A B B A of 32 um fingers; L 0.7 keeps the OTA's gain near 50 so the gate pole
+* stays above the 10 uA crossover. W 64: at W 4 its threshold mismatch set the OTA's offset,
+* about 10 mV sigma at FB, which power good's trip (taken from FB) carries against the rail
+xmpl1 d1 d1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.7 nf=1 ad=32 as=32 pd=69 ps=69
+xmpl2 g d1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.7 nf=1 ad=32 as=32 pd=69 ps=69
 
 * pass device and its hold
 * MPP W/L 40/0.5 (four 10 um fingers), moderate inversion at 10 uA with about 60 fF on the gate

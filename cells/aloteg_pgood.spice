@@ -15,10 +15,11 @@ xm1   o FB tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps
 xm2   d2 VREF tl VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 nf=1 ad=5 as=5 pd=21 ps=21
 * load: MPD, ten units of 2/10, the diode on VREF's side; MPM, four units, into o: k = 0.4,
 * the rise near 95.5% of the rail (n Ut about 50 mV here: k = 2/7 put it at 93.7%). While
-* PGOOD is high, MPS adds four units to the diode (k = 4/14, the fall near 93.5%).
+* PGOOD is high, MPH's three units join the diode through MPS (k = 4/13, the fall near
+* 93.4% at tt; four units put it at 92.8%, too near the 92% floor).
 xmpd  d2 d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 nf=10 ad=10 as=10 pd=60 ps=60
 xmpm  o d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 nf=4 ad=4 as=4 pd=24 ps=24
-xmph  hs d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=8 l=10 nf=4 ad=4 as=4 pd=24 ps=24
+xmph  hs d2 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=3 as=3 pd=18 ps=18
 * MPS 2/1, a switch: its on-resistance is nothing beside the units' at nA
 xmps  d2 pgb hs VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=1 as=1 pd=5 ps=5
 

@@ -149,11 +149,13 @@ name_net tail metal3 [px xmntb d] $y_tail
 name_net VREF metal3 [expr {[px xmni2b gb]+0.8}] $y_vref 1
 name_net IB metal3 [px xmnb d] $y_ib 1
 
-# PMOS mirror as A B B A, and the pass gate's hold
+# PMOS mirror as A B B A of 32 um fingers, their bottoms where the 2 um fingers' were, and
+# the pass gate's hold
 set y_p 51.5
+set y_pm [expr {$y_p - 1.0 + 16.0}]
 set x 146.0
 foreach name {xmpl1a xmpl2a xmpl2b xmpl1b} {
-    mos $name p 2 0.7 [expr {$x+1.165}] $y_p 0 1
+    mos $name p 32 0.7 [expr {$x+1.165}] $y_pm 0 1
     set x [expr {$x + 2.93}]
 }
 mos xmpe p 0.42 0.5 161.5 $y_p 0 1
