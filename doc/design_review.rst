@@ -260,7 +260,10 @@ in ``signoff/pending`` with its figure.
      - The datasheet requires VREF from a supply that is up before the rail, valid from a
        1.6 V store. The surplus bench takes VREF at 0 (``vref``); the free store at
        150 mV then settles well below 5.0 V, held by the clamp's cube.
-     - ``backstop_store``, every corner
+       With REFSEL at VSTORE the macro takes its own reference (``aloteg_ref`` through
+       ``aloteg_refsel``), so it starts a discharged chip with the VREF pin open.
+     - ``backstop_store``, every corner; ``system_selfref``, ``system_selfref_peak``,
+       ``system_selfref_error`` (the cold start at 50 mV with the VREF pin open, tt)
    * - R33
      - The board's ideal current sink drives VOUT to -0.65 V before the LDO opens, and a
        cold start loaded from t = 0 never reaches the rail.
@@ -284,32 +287,40 @@ in ``signoff/pending`` with its figure.
      - In self-referenced mode the clamp's knee moves three times VREFI's error, and no
        clamp row ran with REFSEL at VSTORE.
      - high
-     - Not built yet. The reference (``cells/aloteg_ref.spice``, a first cut) takes the
-       five trim bits on its PTAT share; the select, REFSEL and the bits' routing by mode
-       are listed in pending (``refsel_select``).
-     - ``vrefi_untrimmed`` (3sigma), ``clamp_knee_3sigma_selfref``,
-       ``clamp_250ua_3sigma_selfref``, ``clamp_ramp_selfref`` (pending: bench not written)
+     - The five trim bits act on VREFI in that mode (the ladder on its mid code), so the
+       tester's search trims the reference that the clamp shares. The clamp's bench with
+       REFSEL at VSTORE trims each sample's VREFI at 27 C as the tester would and then
+       runs at the corner: the knee and the 250 uA voltage hold at 3 sigma at every corner.
+     - ``clamp_knee_3sigma_selfref``, ``clamp_250ua_3sigma_selfref``,
+       ``clamp_ramp_selfref``; ``vrefi_untrimmed`` (3sigma, missed: about 1.7% sigma)
    * - R37
      - The self-referenced trimmed rail had no room in its 2%.
      - high
-     - First cut: drift under 0.1% at tt on the middle code, but the trim acts on the PTAT
-       share while the corners' and samples' errors sit in the CTAT share; over mismatch
-       the drift reaches 1.9% (pending).
-     - ``vrefi_trimmed``, ``vrefi_drift``, ``vrefi_line``, ``rail_selfref_trimmed``
-       (pending)
+     - The reference trims on its PTAT share; its drift after trim reaches 1.4% at the outer
+       corners over mismatch, and the trimmed self-referenced rail misses 2% in a few
+       samples (pending, with figures). A trim of the CTAT share is the next step.
+     - ``vrefi_trimmed``, ``vrefi_drift``, ``vrefi_line``, ``rail_selfref_untrimmed``,
+       ``rail_selfref_trimmed``
    * - R38
      - PGOOD's trip taken from fb carries the LDO's offset.
      - high
-     - Not built yet (``pgood_cell`` in pending).
-     - ``pgood_rise``, ``pgood_fall`` (3sigma), ``pgood_low``, ``pgood_current``,
-       ``pgood_delay`` (pending)
+     - Confirmed by the rows: the trip itself holds 0.2% sigma, but the LDO's offset was
+       about 10 mV sigma at fb, almost all the 4/0.7 PMOS mirror's. The mirror is now
+       64/0.7 (drawn, LVS clean); about 0.5% sigma remains against the windows' need of
+       about 0.4% (doc/notes/pgood-first-cut.md). Power good also holds through EN's short
+       drops near its fall, which the cold start showed.
+     - ``pgood_rise``, ``pgood_fall``, ``pgood_rise_selfref``, ``pgood_fall_selfref``
+       (3sigma, missed, pending); ``pgood_low``, ``pgood_current``, ``pgood_delay``
    * - R39
      - A reference that stops in a brown-out need never restart.
      - high
-     - First cut: the reference's start-up is the bias's edge-driven kick; the ramps of
-       10 us and 100 ms start it at every corner, and the dips and the start from a
-       static store are not yet benched.
-     - ``vrefi_startup`` (store ramps of 10 us and 100 ms)
+     - The reference's kick is edge-driven, as the bias's, and REFOK comes from a timer
+       that the kick resets, so every rise after a dip restarts both; in the
+       self-referenced mode the LDO's enable waits for REFOK. After ramps of 2 ms or less
+       REFOK can come before VREFI has settled, and VREFI moves about 5% with a store
+       rising at 0.5 V/ms (pending, ``refok_fast_ramp``); the dips and the static zero-state
+       start are not benched (pending, ``vrefi_start_cases``).
+     - ``vrefi_startup`` (store ramps of 10 us and 100 ms), ``system_selfref``
    * - R40
      - The mismatch targets ignored the spread of the corners' means.
      - medium

@@ -7,6 +7,9 @@ native 5 V NMOS (external 1:100 transformer) rings up from the TEG's EMF alone a
 voltage doubler that charges a 22 nF store. A shunt clamp holds the store below 3.6 V, a
 self-biased beta multiplier with a store detector (EN) biases everything, and an LDO with
 a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on the tester.
+A strap, REFSEL, picks the reference: the host's VREF pin (open or at VSS), or a 1.0 V
+reference made on the macro from the store (at VSTORE), with which the macro starts a
+discharged chip from the TEG alone; PGOOD tells the host when the rail is in its band.
 
 ```
  TEG 40..150 mV, 8 ohm                          aloteg macro
@@ -15,10 +18,14 @@ a 32-tap trim string makes the rail. A SystemVerilog SAR finds the trim code on 
            Cin     )||(--------------- GATE --------+--[ doubler C1 D2 D1 ]--+
             |                                                                |
  (-)--------+------------------------- VSS           VSTORE (22 nF) <-------+
-                                                       |-- clamp (3.3 V, 250 uA)
- VREF 1.0 V (10 kohm) ------------------ VREF          |-- bias: beta multiplier, start-up, EN
- FUSE0..4 (host) ----+                                 |-- LDO: OTA, PMOS pass, 32-tap string
- SAR0..4 (tester) ---+--[ trim select ]--T/TB--------->|
+                                                       |-- clamp (3.3 V, 250 uA), on VRS
+                                                       |-- bias: beta multiplier, start-up, EN
+                                                       |-- reference: VREFI 1.0 V, REFOK
+ VREF 1.0 V (10 kohm) -- VREF --[ select: VREF or VREFI ]-- VRS
+ REFSEL (open or VSTORE) -------^                      |-- LDO: OTA, PMOS pass, 32 taps, on VRS
+                                                       |-- power good: FB against VRS -- PGOOD
+ FUSE0..4 (host) ----+                                 |
+ SAR0..4 (tester) ---+--[ trim select ]-- code to the ladder (REFSEL open) or the reference
  VTEST, VDDT --------[ trim comparator ]-- CMP         VOUT 1.2 V (47 nF, 0..10 uA)
 ```
 

@@ -6,7 +6,10 @@ Meissner oscillator built on the kit's native 5 V NMOS and an external 1:100 tra
 The tank swing on GATE feeds a voltage doubler that charges an external 22 nF store. From
 the store, a self-biased reference, a shunt clamp and an LDO make the 1.2 V rail on an
 external 47 nF capacitor. The rail is trimmed once on the tester by a five-bit successive
-approximation (SAR) controller, and the code is then held in the host's fuses.
+approximation (SAR) controller, and the code is then held in the host's fuses. A strap pin,
+REFSEL, picks the reference: the host's VREF pin, or a 1.0 V reference made on the macro from
+the store, with which the macro starts a discharged chip from the TEG alone. A power-good
+output, PGOOD, in the rail's domain tells the host when the rail is in its band.
 
 The macro is SKY130 at transistor level. The LDO core (`aloteg_ldo`) and the trim
 comparator (`aloteg_trimcmp`) are drawn, and every simulation of them uses the netlists
@@ -23,7 +26,10 @@ schematics with estimated wire loads.
 | doubler (`aloteg_doubler`) | C1 (60 pF MIM) from GATE to the pump node, D2 from VSS to the pump node and D1 from the pump node to VSTORE. D1 is a diode-connected PMOS whose n-well a bulk switch holds at the higher of its two terminals. |
 | clamp (`aloteg_clamp`, drawn) | Shunt on VSTORE. A third of the store is compared with VREF, so the knee sits near 3.28 V at every corner and the store stays below 3.6 V while the clamp sinks 250 uA. A plain diode stack is the backstop while the bias is dead. |
 | bias (`aloteg_bias`, drawn) | Weak-inversion beta multiplier with a start-up that draws no standing current, three sourced 20 nA outputs (LDO, comparator, clamp), and EN: a hysteretic store detector ANDed with bias-good. |
-| LDO (`aloteg_ldo`, drawn) | Single-stage OTA with a common-centroid NMOS input pair, PMOS pass device, and a res_high_po string with 32 taps near VREF that reaches the OTA's inverting input through a five-level NMOS switch tree. While EN is low a PMOS holds the pass gate at VSTORE. |
+| LDO (`aloteg_ldo`, drawn) | Single-stage OTA with a common-centroid NMOS input pair and a 64/0.7 PMOS mirror, PMOS pass device, and a res_high_po string with 32 taps near VREF that reaches the OTA's inverting input through a five-level NMOS switch tree. While EN is low a PMOS holds the pass gate at VSTORE. |
+| reference (`aloteg_ref`) | 1.0 V (VREFI) from the store in the self-referenced mode: a weak-inversion beta multiplier's PTAT current, copied three times through strong-inversion PMOS stacks across R2, a 5-bit trim string and three native NMOS diodes; an edge-driven kick and a reference-good output REFOK from a timer. Unpowered in the VREF pin's mode. |
+| reference select (`aloteg_refsel`) | REFSEL's input with a keeper that holds an open pin at VSS and is off while the pin is strapped high; two transmission gates at the store's level pass VREF or VREFI to VRS, the reference of the LDO, the clamp and power good; the LDO's enable is EN and, in the self-referenced mode, REFOK; the trim code goes to the ladder in the VREF pin's mode and to the reference in the self-referenced one, the ladder then on its mid code. Static CMOS: no DC current in either mode. |
+| power good (`aloteg_pgood`) | A 10 nA NMOS pair compares the LDO's feedback FB with VRS through a ratioed PMOS load (rise near 95.5% of the rail, fall near 93.4% at tt), so its trip follows the rail's settled value; a NAND with the LDO's enable, held through drops of EN shorter than about 0.1 ms; PGOOD pulled up to VOUT and down by an NMOS driven from the store, so it is low with VOUT at 0. |
 | trim select (`aloteg_trimsel`) | Level shifters from the fuse bits (0 or VOUT) and from the SAR bits (0 or VDDT) to VSTORE. The SAR code is selected while VDDT is up, the fuse code otherwise. A weak pull-down holds a floating VDDT low. |
 | trim comparator (`aloteg_trimcmp`, drawn) | NMOS-input comparator on VDDT. CMP is high while VOUT is above VTEST. It draws nothing from VOUT while VDDT is 0. |
 | trim SAR (`rtl/aloteg_trim_sar.sv`) | sky130_fd_sc_hd logic on the tester supply. It searches the tap index MSB first and outputs the code in the fuse format. |
@@ -43,13 +49,15 @@ The macro's pins, in the order of the `aloteg` subcircuit:
 | DRN | analog | TEG | native device's drain, on the transformer's primary |
 | VSTORE | supply | store | doubler output and the supply of everything past it (22 nF external) |
 | VOUT | output | 1.2 V | regulated rail (47 nF external), load 0 to 10 uA |
-| VREF | input | 1.0 V | reference from the host, through 10 kohm; must come from a supply that is up before the rail (see below) |
+| VREF | input | 1.0 V | reference from the host, through 10 kohm, with REFSEL open; must come from a supply that is up before the rail (see below); unused with REFSEL at VSTORE |
 | VTEST | input | tester | 1.2 V target forced by the tester through 1 kohm, floating in use |
 | VDDT | supply | tester | tester supply for the comparator and SAR (1.8 V), 0 or floating in use |
 | CMP | output | VDDT | trim comparator output, high while VOUT > VTEST |
 | SAR0..SAR4 | input | VDDT | the SAR's code (trim[0] to trim[4]) |
 | FUSE0..FUSE4 | input | VOUT | the host's fuse bits (0 or 1.2 V), all low for the mid code |
 | VSS | ground | | common ground of the macro, TEG and tester |
+| REFSEL | strap | store | open or at VSS: the VREF pin's reference (held low inside by a keeper); tied to VSTORE: the reference made on the macro, the VREF pin unused |
+| PGOOD | output | VOUT | high while the LDO is enabled and VOUT is in its band; low (at most 0.1 V sinking 1 uA) while VOUT is below 1.0 V, even with VOUT at 0; load up to 1 pF and 10 Mohm |
 
 The SAR is a separate logic block on the tester's 1.8 V domain:
 
@@ -92,12 +100,30 @@ at 40 mV (tt). Bias and LDO draw about 0.43 uA from a 3.3 V store.
 VOUT holds on its capacitor, and the part restarts as from a cold start once the harvest
 returns, including a bias that stopped.
 
-**Reference.** The LDO and the clamp both compare against VREF, so VREF must come from a
+**Reference.** With REFSEL open the LDO and the clamp both compare against VREF, so VREF must come from a
 supply that is up before the rail, such as the store itself or a battery, and must be valid
 from a store of 1.6 V. A host reference that runs from VOUT is 0 until the rail is up, and
 with VREF at 0 the LDO holds VOUT at 0, so the macro never starts. The store is still safe
 then: with VREF at 0 and 150 mV of EMF a free store stays below 5.0 V at every corner
 (row `backstop_store`).
+
+**Self-referenced mode.** With REFSEL tied to VSTORE the LDO, the clamp and power good take
+VREFI, the reference made on the macro, and the VREF pin can stay open, so the macro starts a
+discharged chip from the TEG alone. The reference's core starts on the store's rise (its kick
+is edge-driven, like the bias's) and REFOK rises some 1.6 ms later at tt; the LDO's enable
+waits for both EN and REFOK. The trim code then trims VREFI's PTAT share and the ladder stays
+on its mid code, so the tester's one search trims the reference that the LDO and the clamp
+share. The standing current at a 2.0 V store is about the same in both modes (the reference's
+22 nA replaces nothing; in the VREF pin's mode it is unpowered). While the store moves, VREFI
+moves with it (about 5% at 0.5 V/ms, see the caveats), and the LDO cannot pull VOUT down
+again, so after a self-referenced cold start VOUT settles some 5% high until the load takes
+it down: the untrimmed rail's limit there is 8%.
+
+**Power good.** PGOOD rises as VOUT passes about 95.5% of its settled value and falls as it
+drops through about 93.4%, or when the LDO's enable has been low for more than about 0.1 ms
+(near EN's falling threshold the store's ripple toggles EN every 10 us or so while the LDO
+refills the rail in bursts, and PGOOD holds through those drops). It sits in the VOUT domain
+with a pull-down driven from the store, so it is low while VOUT rises from 0.
 
 **Trim.** On the tester at 27 C the SAR finds the tap nearest 1.2 V, and the code is blown
 into the host's fuses. In use VDDT is 0 or floating (held low inside), so the fuse code is
@@ -128,6 +154,12 @@ through 1 kohm, and a 32.768 kHz clock. Each step is:
 Because the SAR keeps a bit while VOUT is below VTEST, the trimmed rail lands up to one step
 (at most 0.72 %) below 1.2 V, plus the comparator's offset. The rail rows hold the trimmed
 code at every corner's temperature, store and load.
+
+In the self-referenced mode the tester straps REFSEL to VSTORE as the board does, since the
+code then trims VREFI instead of the ladder and a code found in one mode is wrong in the other.
+VREF is not applied, and the tester waits about 2.5 ms at step 1, until REFOK has let the LDO
+start (the self-referenced rail bench, `benches/rail_selfref.spice`, holds 2.5 ms). The steps
+are otherwise the same; the reference's step is about 0.5% of VREFI.
 
 ## Measured corners
 
@@ -319,27 +351,40 @@ The clamp, 324.4 um by 113.4 um, rendered from build/aloteg_clamp.gds by
 The bias, 454.1 um by 403.7 um, rendered from build/aloteg_bias.gds by
 `doc/plots/plot.py --render-layout` with the kit's layer colours, at commit 0c334a1.
 
-## Self-referenced mode and power good: cells built, not wired
+## Self-referenced mode and power good
 
-Architecture 8.3 and 8.4 add a strap REFSEL, which picks a reference made on the macro, and
-a power-good output PGOOD. Two of their cells exist as first cuts on their own benches; the
-pins, the select, the trim bits' routing by mode and the LDO's feedback pin do not, so the
-macro's pin list above is unchanged and every row of those modes stands in
-signoff/pending. Figures from `signoff sim signoff/aloteg.toml ref` at commit 7c35ed1 and
-`signoff sim signoff/aloteg.toml pgoodcell` at commit f89105f, on the schematics:
+The rows of both modes are in the measured corners above (`vrefi_*`, `rail_selfref_*`,
+`system_selfref*`, the clamp's `*_selfref` rows, `standing_store_selfref`, `pgood_*`); the
+self-referenced benches strap REFSEL to VSTORE and leave the VREF pin open (1 Mohm and 1 pF
+to VSS), and every other bench leaves REFSEL open. Where they stand (schematic blocks with
+the extracted LDO core; `signoff/pending` gives each missed row's figures):
 
-| cell | what it does | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| reference (`aloteg_ref`) | 1.0 V from the store: a weak-inversion beta multiplier's PTAT current, three times copied through strong-inversion PMOS stacks, across R2, a 5-bit trim string and three native NMOS diodes; REFOK some 0.5 ms after the core starts | 0.999 V, 19.7 nA, line 0.16% | 1.014 V, 16.8 nA, line 0.18% | 0.989 V, 23.7 nA, line 0.15% |
-| reference over 10 samples | mean less / plus 3 sigma untrimmed; after trim at 27 C, worst error and drift over 0 to 70 C | 0.938 / 1.039 V; -0.19%, -0.63% | 0.953 / 1.054 V; -0.16%, -1.09% | 0.929 / 1.028 V; -0.19%, -1.37% |
-| power good (`aloteg_pgood`) | a 10 nA pair, FB against VREF with a ratioed load (k = 0.4 rising, 4/14 while PGOOD is high), PGOOD in the VOUT domain with a pull-down driven from the store; on an ideal feedback | rise 95.54%, fall 93.38%, 9.1 nA | 95.69%, 93.65%, 7.1 nA | 95.33%, 93.03%, 12.3 nA |
+- Met at every corner: the untrimmed self-referenced rail within 8%, the clamp's knee and
+  250 uA voltage at 3 sigma and its ramp current on VREFI, VREFI trimmed within 0.36% at
+  27 C, its line and start-up rows, power good's low states and current, and the standing
+  current in both modes. The self-referenced cold start at 50 mV (tt) reaches the rail in
+  about 8 ms without overshoot against its own settled value, which is some 5% high
+  (untrimmed, limit 8%).
+- Missed: VREFI's 3 sigma spread untrimmed (about 1.7% sigma) and its drift after trim
+  (up to 1.4% over 0 to 70 C), which carries the self-referenced trimmed rail to 2 to 3% in
+  a few samples; power good's trips at 3 sigma. Power good's own trip is held within
+  about 0.2% sigma of FB, but the rail's settled value carries the LDO's offset: with the
+  LDO's mirror at 4/0.7 it was about 10 mV sigma at FB (1% of the rail); at 64/0.7 about
+  0.5% remains, against the 94 to 97% and 92 to 95% windows that need about 0.4%.
 
-The reference's drift after trim misses 0.45% over mismatch and at the outer corners: its
-trim acts on the PTAT share, while the corners move the natives' CTAT share
-(doc/notes/reference-first-cut.md). Power good's one sigma over 30 samples is about 0.26%
-of the rail, on an ideal feedback without the LDO's offset.
+The reference's timer REFOK and its response to a moving store are in
+doc/notes/reference-good-timer.md; power good's first trips, its offset budget and its EN
+hold in doc/notes/pgood-first-cut.md.
 
 ## Caveats
+
+- VREFI moves with the store's slope: about +5% while the store rises at 0.5 V/ms and -10%
+  while it falls at 2 V/ms (a scratch bench of the reference alone at tt); the NMOS
+  cascode's gate-drain coupling from pb into nb is about half of it. After a store ramp of
+  2 ms or less REFOK can rise before VREFI has settled (signoff/pending, `refok_fast_ramp`).
+- Near EN's falling threshold the store's ripple toggles EN every 10 us or so while the LDO
+  refills the rail (seen in the cold start at 50 mV at tt in both modes); the LDO's enable
+  toggles with it and power good holds through it.
 
 - The macro's rows (`signoff/aloteg.toml`) simulate the clamp and the bias as their
   schematics, without wire loads: with both extracted in every bench, CI ran past 70

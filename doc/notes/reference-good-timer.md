@@ -39,3 +39,18 @@ A related failure: in the VREF pin's mode the reference is unpowered and REFOK f
 from the store (the macro's standing current rose from 0.520 to 0.702 uA at 2.0 V). REFOK
 now enters a NAND with sr, whose NMOS under sr is off in that mode (0.529 uA, the 9 nA
 above the old figure being power good's tail).
+
+## VREFI while the store moves
+
+In the self-referenced cold start at 50 mV (tt, a copy of the system bench that saved VREFI)
+VREFI overshot to 1.26 V at a 1.67 V store during the core's start, settled to 1.008 V by
+5 ms, fell to 0.876 V when the LDO's start pulled the store from 2.7 to 2.1 V, and rose to
+1.06 V while the harvest lifted the store at about 0.5 V/ms; the LDO followed it up and VOUT
+then held 1.26 V. A scratch bench of the reference alone (3 pF on VREFI, tt) put numbers on
+it: VREFI +5.4% while the store rose at 0.5 V/ms, -10% while it fell at 2 V/ms, and back
+within 0.1 mV once it stopped. Tried there, one at a time: up to 1 pF from the store to pb
+(the rise unchanged), up to 5 pF from nb to VSS (unchanged), the wide PMOS output top at a
+quarter of its width (+4.4%), and the NMOS cascodes MN1c and MN2c at an eighth of their
+widths (+2.4% and -4.4%, but VREFI's level moved 2.3%). The cascodes' gate-drain coupling
+from pb into nb is thus about half of it; the rest is not placed yet. Not changed in the
+cell; listed in signoff/pending (`refok_fast_ramp`).
