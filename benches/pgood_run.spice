@@ -47,6 +47,9 @@ Vsw sw VSS dc 0 pwl(0 0 {t1} 0 {t1+1u} 1)
 Sfo fo VOUT sw VSS swforce
 .model swforce sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
+* reltol 1e-3, as the whole-circuit bench, for the 60 runs of both modes: at tt the nominal
+* run took 20 s against 29 s at the sign-off's 1e-4, and its trips moved 0.02% of the rail
+.option reltol=1e-3
 .save v(VSTORE) v(VOUT) v(PGOOD) v(xreg.enl) v(xreg.en) v(vrs) v(xreg.fb)
 .save @m.xreg.xpg.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xreg.xpg.xmnd.msky130_fd_pr__nfet_g5v0d10v5[id]
 .csparam t1c={t1} tbc={tb} vddc={vdd}
