@@ -40,6 +40,12 @@ Cs3 SAR3 VSS 1p
 Cs4 SAR4 VSS 1p
 Ccmp CMP VSS 50f
 
+* reltol 1e-3, as the whole-circuit bench, for the 240 runs of both modes' rail rows: at
+* ss_cold (2.0 V, no load) the nominal run took 29 s against 38 s at the sign-off's 1e-4,
+* and at tt in the self-referenced mode 26 s against 46 s; both printed the same codes and
+* rail errors to 0.001%
+.option reltol=1e-3
+
 xreg VSTORE VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
 + FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp VSS REFSEL PGOOD vrs aloteg_reg
 xclp VSTORE VSS ib_clp vrs aloteg_clamp

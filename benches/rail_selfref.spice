@@ -9,10 +9,6 @@
 * the tester holds the store at 3.3 V for 2.5 ms before the search, since the LDO's enable
 * waits for REFOK (about 1.6 ms after a fast ramp at tt)
 .param tsettle=2.5m
-* reltol 1e-3, as the whole-circuit bench, for these 120 runs: at tt the nominal run took
-* 26 s against 46 s at the sign-off's 1e-4, and both printed the same codes and rail errors
-* to 0.0001%
-.option reltol=1e-3
 
 * the VREF pin open: the pad's leakage (1 Mohm) and 1 pF
 Rvref VREF VSS 1meg
