@@ -6,9 +6,10 @@
 .include $ROOT/cells/aloteg_reg.spice
 .include $ROOT/benches/instore.spice
 .param vdd=2.5
-* the tester holds the store at 3.3 V for 2.5 ms before the search, since the LDO's enable
-* waits for REFOK (about 1.6 ms after a fast ramp at tt)
-.param tsettle=2.5m
+* the tester holds the store at 3.3 V for 4 ms before the search, since the LDO's enable
+* waits for REFOK (about 1.6 ms after a fast ramp at tt, later at ss_cold: with 2.5 ms, 7 of
+* the 40 runs at ss_cold read the rail at a 3.3 V store before it was up)
+.param tsettle=4m
 
 * the VREF pin open: the pad's leakage (1 Mohm) and 1 pF
 Rvref VREF VSS 1meg

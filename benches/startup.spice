@@ -30,6 +30,12 @@ xclp   VSTORE VSS ib_clp vrs aloteg_clamp
 + v(xreg.xbias.bg)={vdd} v(xreg.xbias.enb)=0 v(xreg.en)={vdd}
 + v(VOUT)=1.2 v(xreg.xldo.g)={vdd-0.7} v(xreg.xldo.tail)=0.3 v(xreg.xldo.d1)={vdd-0.9}
 + v(xreg.fb)=1.0
+* the mode select in the VREF pin's mode, the dead reference and power good with the rail
+* good: without these the operating point at 3.3 V fell back to ngspice's transient in 10
+* of the 48 runs and took about four times as long
+.nodeset v(xreg.xrs.srb)={vdd} v(xreg.xrs.sr)=0 v(xreg.xrs.okm)={vdd} v(xreg.xrs.enlb)=0
++ v(xreg.enl)={vdd} v(REFSEL)=0 v(xreg.vsr)=0 v(xreg.xpg.pgb)=0 v(xreg.xpg.g1)={vdd}
++ v(xreg.xpg.ed)={vdd} v(xreg.xpg.enb)=0 v(PGOOD)=1.2
 .nodeset v(xclp.tap)={vdd/3} v(xclp.d2)={2*vdd/3} v(xclp.tp)=0.35 v(xclp.tl)=0.32
 + v(xclp.n1)={vdd-0.83} v(xclp.n2)={max(vdd-1.66,0.1)} v(xclp.n3)={max(vdd-2.49,0.1)}
 + v(xclp.m1)={max(vdd-1.63,0.1)} v(xclp.m2)={vdd-0.77} v(xclp.pr)={vdd-0.83} v(xclp.sn)=0.59

@@ -18,8 +18,11 @@ xmps  sr srb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.2
 xmns  sr srb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * the reference's supply: MPH 2/0.5 from the store while sr is high (about 20 nA through
-* it, a millivolt-class drop); off, it leaves the reference dead and its 20 nA unspent
+* it, a millivolt-class drop); off, it leaves the reference dead and its 20 nA unspent, and
+* MNVD holds the dead reference's supply at VSS (left floating, the off switch's leakage
+* lifted it to 0.7 V, with REFOK and the core's nodes adrift)
 xmph  VSR srb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xmnvd VSR srb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 
 * The select: two transmission gates into VRS, which drives gates only (the LDO's pair,
 * the clamp's pair, power good's pair). NMOS 2/1 and PMOS 4/1: at a 3.2 V store, where

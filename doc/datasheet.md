@@ -157,8 +157,8 @@ code at every corner's temperature, store and load.
 
 In the self-referenced mode the tester straps REFSEL to VSTORE as the board does, since the
 code then trims VREFI instead of the ladder and a code found in one mode is wrong in the other.
-VREF is not applied, and the tester waits about 2.5 ms at step 1, until REFOK has let the LDO
-start (the self-referenced rail bench, `benches/rail_selfref.spice`, holds 2.5 ms). The steps
+VREF is not applied, and the tester waits about 4 ms at step 1, until REFOK has let the LDO
+start (the self-referenced rail bench, `benches/rail_selfref.spice`, holds 4 ms). The steps
 are otherwise the same; the reference's step is about 0.5% of VREFI.
 
 ## Measured corners
