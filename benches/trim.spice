@@ -82,6 +82,9 @@ set num_threads=1
 * Gear: with the default trapezoidal rule the run stalled for minutes at one clock edge
 * near 7.5 ms at tt, retrying a single time point over a thousand times
 option method=gear
+* reltol 1e-3, as the whole-circuit bench: at tt the run took 242 s against 591 s at the
+* sign-off's 1e-4 and printed the same codes, VOUT to 1 uV and t_done to 2 ns
+option reltol=1e-3
 tran 1u $&tstopc 0 2u
 
 let last = length(time) - 1
