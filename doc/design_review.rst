@@ -330,8 +330,11 @@ in ``signoff/pending`` with its figure.
      - Smaller findings: a 100 ms store ramp for the bias's start-up, among others that
        belong to the self-referenced mode.
      - low
-     - The start-up bench runs a 100 ms ramp.
-     - ``bias_startup_slow``
+     - The start-up bench runs a 100 ms ramp. REFSEL's keeper (``aloteg_refsel``) is
+       gated by REFSEL's own inverter, so it is off while the pin is strapped high and the
+       strap carries no DC current by construction (not printed by a bench). The clamp's
+       rows and the standing current also run with REFSEL at VSTORE.
+     - ``bias_startup_slow``; ``clamp_ramp_selfref``, ``standing_store_selfref``
 
 Start-up of the bias was checked once by hand: in a scratch copy with the start-up device
 (MK) removed, the start-up bench printed ``iref_err_pct = 99.977`` at vdd 2.0 V and tramp
