@@ -32,14 +32,15 @@ discharged chip from the TEG alone; PGOOD tells the host when the rail is in its
 ## Results
 
 The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
-a898712 (`signoff run` on the five configurations side by side, 20.6 minutes on 8 cores;
-doc/ci-time.md). It ended SIGNOFF PASS for `signoff/aloteg_ldo.toml`,
-`signoff/aloteg_trimcmp.toml` and `signoff/aloteg_clamp.toml`, and SIGNOFF OPEN for
-`signoff/aloteg.toml` (52 of its 70 rows met) and `signoff/aloteg_bias.toml` (EN's fall on
-the drawn bias). Every row not met is in `signoff/pending` with its figure: the two
-EN's-fall rows over mismatch (three attempts, doc/notes/en-over-mismatch.md), and the rows
-of the self-referenced mode and power good, whose reference and power-good cells exist as
-first cuts and whose wiring and benches do not yet (below). Every analog block is
+13b4b03 (`signoff run` on the five configurations side by side, 46.8 minutes on 8 cores,
+over CI's 30-minute budget; doc/ci-time.md, signoff/pending). It ended SIGNOFF PASS for
+`signoff/aloteg_ldo.toml`, `signoff/aloteg_trimcmp.toml` and `signoff/aloteg_clamp.toml`,
+and SIGNOFF OPEN for `signoff/aloteg.toml` (63 of its 72 rows met) and
+`signoff/aloteg_bias.toml` (EN's fall on the drawn bias). Every row not met is in
+`signoff/pending` with its figure: the two EN's-fall rows over mismatch (three attempts,
+doc/notes/en-over-mismatch.md), the on-macro reference's untrimmed spread and drift and the
+self-referenced trimmed rail that the drift carries, and power good's trips at 3 sigma in
+both modes. Every analog block is
 simulated at transistor level: in the macro's rows the LDO core and the trim comparator
 from the netlists extracted from their drawn layouts and every other block from its
 schematic; the drawn clamp and bias are judged extracted in their own configurations. The
@@ -62,35 +63,45 @@ main curves.
 | model against transistors | at most 20 % | 1.31 % | 1.62 % | 1.35 % | model, store current at 2.0 V and 50 mV, a point left out of the fit |
 | stretch: store to 2.0 V at 25 mV (model) | at most 20 ms | 9.39 ms | | | model |
 | stretch: cold start within 10 ms (model) | at most 10 ms | 6.56 ms | | | model |
-| rail untrimmed | at most 8 % | 1.63 % | 1.60 % | 1.70 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
-| rail trimmed | at most 2 % | 1.10 % | 0.86 % | 1.15 % | rail, code found at 27 C, held on FUSE0..4 |
-| LDO alone, untrimmed | at most 8 % | 2.97 % | 2.91 % | 3.06 % | ldo (aloteg_ldo.toml), 20 nA bias |
-| trim code error | at most 1 code | 0 | 0 | 0 | trim, SAR in Icarus through d_cosim |
-| load step droop, 10 uA in 1 us | at most 40 mV | 13.0 mV | 12.1 mV | 14.7 mV | loadstep, 2.0 and 3.3 V |
-| LDO phase margin | at least 50 deg | 85.2 deg | 84.2 deg | 86.2 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
-| phase margin 40 mV above EN's fall | at least 50 deg | 86.4 deg | 85.5 deg | 87.0 deg | stablow, 10 uA |
-| EN rise, every sample / mean less 3 sigma | above 2.02 V | 2.195 / 2.151 V | 2.186 / 2.142 V | 2.198 / 2.154 V | startup, 10 ms ramp, 10 samples |
+| rail untrimmed | at most 8 % | 1.80 % | 1.73 % | 1.95 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
+| rail trimmed | at most 2 % | 1.21 % | 1.13 % | 1.36 % | rail, code found at 27 C, held on FUSE0..4 |
+| LDO alone, untrimmed | at most 8 % | 1.63 % | 1.53 % | 1.82 % | ldo (aloteg_ldo.toml), 20 nA bias |
+| trim code error | at most 1 code | 1 | 1 | 1 | trim, SAR in Icarus through d_cosim |
+| load step droop, 10 uA in 1 us | at most 40 mV | 17.3 mV | 16.0 mV | 19.5 mV | loadstep, 2.0 and 3.3 V |
+| LDO phase margin | at least 50 deg | 84.9 deg | 83.9 deg | 85.9 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
+| phase margin 40 mV above EN's fall | at least 50 deg | 85.7 deg | 84.7 deg | 86.5 deg | stablow, 10 uA |
+| EN rise, every sample / mean less 3 sigma | above 2.02 V | 2.194 / 2.150 V | 2.185 / 2.141 V | 2.197 / 2.153 V | startup, 10 ms ramp, 10 samples |
 | EN fall, every sample | 1.8 to 1.95 V | 1.808 V | 1.933 V | **1.786 V, missed** | startup, 10 ms ramp, 10 samples |
-| EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.770** / 1.973 V | **1.780** / **1.988 V** | **1.749** / 1.946 V | startup, 10 ms ramp, 10 samples (missed, pending) |
+| EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.771** / 1.973 V | **1.780** / **1.987 V** | **1.750** / 1.946 V | startup, 10 ms ramp, 10 samples (missed, pending) |
 | bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us, 10 ms and 100 ms |
 | trim comparator offset, mean less 3 sigma (worst side) | within 3 mV | -1.71 mV | -2.00 mV | -1.39 mV | offset, extracted comparator, 10 samples |
 | largest ladder step | at most 0.8 % | 0.718 % | 0.718 % | 0.718 % | ladder, 5 uA |
-| ladder span below / above | at least 8 % | 8.74 / 9.86 % | 8.74 / 9.86 % | 8.74 / 9.86 % | ladder, 5 uA |
+| ladder span below / above | at least 8 % | 8.73 / 9.85 % | 8.74 / 9.86 % | 8.73 / 9.85 % | ladder, 5 uA |
 | clamp knee (1 uA), every sample / mean less 3 sigma | at least 3.2 V | 3.243 / 3.219 V | 3.240 / 3.215 V | 3.240 / 3.217 V | clamp, 10 samples |
 | clamp at 250 uA, every sample / mean plus 3 sigma | at most 3.6 V | 3.526 / 3.537 V | 3.556 / 3.568 V | 3.506 / 3.516 V | clamp, 10 samples |
 | clamp at 2.0 V / on a ramp from rest | at most 30 nA | 14.9 / 16.2 nA | 12.1 / 14.1 nA | 24.6 / 24.0 nA | clamp |
 | clamp phase margin, 1 to 250 uA | at least 50 deg | 65.5 deg | 72.6 deg | 77.8 deg | clamp |
 | drawn clamp: knee 3 sigma / margin at 1 uA / ramp | 3.2 V / 50 deg / 30 nA | 3.228 V / 56.2 deg / 18.5 nA | 3.221 V / 65.6 deg / 16.4 nA | 3.230 V / 77.8 deg / 26.6 nA | knee and clamp, extracted clamp and bias (aloteg_clamp.toml) |
 | drawn bias: EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.762** / 1.894 V | **1.772** / 1.908 V | **1.740** / 1.869 V | detector, extracted bias (aloteg_bias.toml, pending) |
-| free store with VREF at 0, 150 mV | at most 5.0 V | 3.28 V | 2.99 V | 3.91 V | surplus, VREF 0 |
-| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.31 V | 4.58 / 3.33 V | 3.78 / 3.30 V | surplus |
-| whole-circuit cold start, 50 mV | at most 20 ms | 6.25 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
-| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.64 ms | | | system, load from rest |
-| VOUT peak in the cold start | at most 1.23 V | 1.2075 V | 1.2067 V * | 1.2088 V * | system, from rest |
-| VOUT error 5 ms after 1.14 V | at most 2 % | 0.62 % | 0.56 % * | 0.74 % * | system, from rest |
-| VOUT error, store starting at 3.0 V | at most 8 % | 0.62 % | 0.56 % | 0.74 % | system, store0 3.0 V |
-| idle current | at most 1 uA | 0.430 uA | | | idle, 3.3 V, no load |
-| macro's store current at 2.0 V | at most 1 uA | 0.520 uA | 0.439 uA | 0.647 uA | idle, TEG at 0 V, no load |
+| free store with VREF at 0, 150 mV | at most 5.0 V | 3.27 V | 2.99 V | 3.90 V | surplus, VREF 0 |
+| GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.32 V | 4.58 / 3.33 V | 3.78 / 3.30 V | surplus |
+| whole-circuit cold start, 50 mV | at most 20 ms | 6.20 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
+| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.57 ms | | | system, load from rest |
+| VOUT peak in the cold start | at most 1.23 V | 1.204 V | 1.2067 V * | 1.2088 V * | system, from rest |
+| VOUT error 5 ms after 1.14 V | at most 2 % | 0.35 % | 0.56 % * | 0.74 % * | system, from rest |
+| VOUT error, store starting at 3.0 V | at most 8 % | 0.35 % | 0.33 % | 0.39 % | system, store0 3.0 V |
+| idle current | at most 1 uA | 0.441 uA | | | idle, 3.3 V, no load |
+| macro's store current at 2.0 V, REFSEL open / at VSTORE | at most 1 uA | 0.529 / 0.570 uA | | | idle and idlesr, TEG at 0 V, no load |
+| VREFI untrimmed, mean less / plus 3 sigma | 0.95 to 1.05 V | **0.936** / 1.040 V | 0.953 / **1.053 V** | **0.927** / 1.034 V | ref, 27 C, mid code, 10 samples (missed, pending) |
+| VREFI trimmed at 27 C / drift over 0 to 70 C after trim | within 0.36 % / 0.45 % | 0.16 / **-0.65 %** | 0.16 / **-1.11 %** | -0.19 / **-1.39 %** | ref, 10 samples (drift missed, pending) |
+| VREFI line 1.75 to 3.3 V / current at 2.0 V | at most 0.2 % / 40 nA | 0.16 % / 22.3 nA | 0.18 % | 0.15 % | ref |
+| self-referenced rail untrimmed / trimmed | at most 8 / 2 % | 3.62 / **2.41 %** | 4.29 / **3.68 %** | 4.39 / **2.12 %** | railsr, REFSEL at VSTORE, VREF open, 10 samples (trimmed missed, pending) |
+| self-referenced cold start, 50 mV: t_rail / peak / error | 20 ms / 2.5 % / 8 % | 7.85 ms / 1.28 % / 5.00 % | | | systemsr, VREF open, from rest |
+| clamp knee / 250 uA at 3 sigma, ramp, REFSEL at VSTORE | 3.2 V / 3.6 V / 30 nA | 3.235 / 3.539 V / 16.3 nA | 3.257 / 3.596 V / 14.0 nA | 3.250 / 3.532 V / 24.6 nA | clampsr (VREFI trimmed at 27 C), clamprsr |
+| PGOOD rise, mean less / plus 3 sigma | 94 to 97 % | 94.81 / **97.13 %** | 95.03 / **97.39 %** | 94.47 / 96.78 % | pgood, REFSEL open, 10 samples (missed, pending) |
+| PGOOD fall, mean less / plus 3 sigma | 92 to 95 % | 92.70 / 94.89 % | 92.98 / **95.21 %** | 92.33 / 94.53 % | pgood, REFSEL open, 10 samples (missed, pending) |
+| PGOOD rise / fall at 3 sigma, REFSEL at VSTORE | 94 to 97 / 92 to 95 % | **97.24** / 94.91 % | **98.10** / **95.79 %** | 94.23 / **91.99 %** | pgoodsr, worst side (missed, pending) |
+| PGOOD low sinking 1 uA / current / delay in the cold start | 0.1 V / 30 nA / 0.5 ms | 5.3 mV / 9.1 nA / 0.076 ms | 7.5 mV | 11.5 mV | pgood, system |
 | trim SAR bench: failures / trims checked | 0 / at least 32 | 0 / 164 | | | sar, Icarus, around the model of the LDO and comparator |
 | trim SAR: unknown outputs after reset | 0 | 0 | | | sar, Icarus |
 | SAR flow: setup slack slow / fast | at least 0 ns | 28515 / 28516 ns | | | flow, stock OpenROAD, 5 % derate |
@@ -99,14 +110,15 @@ main curves.
 
 The cells marked * are not from the sign-off: the cold start from rest is held at tt in
 CI, and `make coldstarts` ran it at ss_cold and ff_hot at commit 54b2039
-(doc/coldstart-corners.md), before the clamp's excess sink was halved; not repeated since. The model's cold start reads 3 to 8 % longer than the
+(doc/coldstart-corners.md), before the clamp's excess sink was halved and before the
+reference, its select and power good joined the regulator; not repeated since. The model's cold start reads 3 to 8 % longer than the
 transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA,
-most of it the clamp above its knee, which is meant to conduct there. The five planted
+most of it the clamp above its knee, which is meant to conduct there. The six planted
 faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding
-one cycle early, one finger of the LDO's input pair on the wrong net in the layout, and one
-device of the comparator's mirror stack with its gate on the wrong net in its layout) and
-the two in the clamp's and the bias's layouts were each caught by their configuration's
-faults check. The crossings of the ranges (slow and hot, fast and cold, fast and hot at a
+one cycle early, the reference select's gates inverted so that REFSEL open picks the dead
+VREFI, one finger of the LDO's input pair on the wrong net in the layout, and one device of
+the comparator's mirror stack with its gate on the wrong net in its layout) and the two in
+the clamp's and the bias's layouts were each caught by their configuration's faults check. The crossings of the ranges (slow and hot, fast and cold, fast and hot at a
 2.0 V store, passives against transistors) were run outside CI with `make crossings` at
 commit 26adb81 and met all 95 rows printed (doc/crossings.md), and were not repeated for
 the resized clamp. The cells marked * are as before. The LDO core's layout (21,599 um2),
@@ -114,9 +126,12 @@ the trim comparator's (34,658 um2), the clamp's (36,786 um2) and the bias's (183
 mostly its 97 Mohm of poly; doc/datasheet.md) pass the kit's DRC and LVS in their own
 configurations, where the clamp and the bias are judged on their extracted netlists; the
 macro's rows run their schematics, since with both extracted in every bench CI ran past 70
-minutes against its 30 (doc/notes/clamp-and-bias-layout.md, pending). The on-macro
-reference (`aloteg_ref`) and power good (`aloteg_pgood`) of architecture 8.3 and 8.4 are
-first cuts on their own benches, not yet wired to pins: the datasheet gives their figures.
+minutes against its 30 (doc/notes/clamp-and-bias-layout.md, pending). The LDO's mirror is
+now 64/0.7 (drawn in the same box), which halved the rail's untrimmed spread and power
+good's. The on-macro reference (`aloteg_ref`), its select (`aloteg_refsel`) and power good
+(`aloteg_pgood`) of architecture 8.3 and 8.4 are schematics wired into the regulator, with
+the REFSEL and PGOOD pins on `aloteg`; every row of the VREF pin's mode runs with REFSEL
+open and all of the locked rows are met.
 
 ![aloteg_ldo layout](doc/aloteg_ldo_layout.png)
 

@@ -24,3 +24,9 @@ point first (rail at ss_cold 29 s against 38 s, self-referenced rail at tt 26 s 
 errors, trips within 0.02%). The self-referenced rail bench's hold went back from 2.5 to
 4 ms, which the failing row needed. A floating supply of the dead reference in the VREF
 pin's mode was held at VSS; on the trim bench at tt it changed nothing in run time.
+
+The next run, on a clean clone of 13b4b03 with those mends, took 46.8 minutes (317 minutes
+of CPU) and ended green: aloteg and aloteg_bias SIGNOFF OPEN on pending rows only, the other
+three SIGNOFF PASS. The trim bench fell to 1,022 s over its three runs (346 s the longest)
+and the start-up bench to 1,192 s; the longest run was now the surplus bench's at 1,179 s,
+and CI stays over its 30 minutes (signoff/pending, `ci_time_budget`).
