@@ -4,10 +4,13 @@
 # writes doc/coldstart-selfref.md from what signoff sim printed.
 set -uo pipefail
 cd "$(dirname "$0")/.."
+# --write-only rewrites the page from the last run's log without simulating again
 out=build/coldstart-selfref
-rm -rf "$out"; mkdir -p "$out"
-signoff sim signoff/aloteg.toml systemsr --corner tt --samples 10 --at emf=0.05 --at store0=0 \
-  --out "$out/run" -j "$(nproc)" > "$out/run.log" 2>&1
+if [ "${1:-}" != "--write-only" ]; then
+  rm -rf "$out"; mkdir -p "$out"
+  signoff sim signoff/aloteg.toml systemsr --corner tt --samples 10 --at emf=0.05 --at store0=0 \
+    --out "$out/run" -j "$(nproc)" > "$out/run.log" 2>&1
+fi
 
 doc=doc/coldstart-selfref.md
 {
@@ -17,8 +20,9 @@ doc=doc/coldstart-selfref.md
   echo "commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches || echo ' with uncommitted changes'): the LDO core's extracted netlist, every"
   echo "other block's schematic. The system bench with REFSEL strapped to VSTORE and the VREF pin"
   echo "open (benches/system_selfref.spice) ran from rest at 50 mV EMF at tt over 10 fixed-seed"
-  echo "mismatch samples, outside CI. The lines are as signoff sim printed them: per figure the"
-  echo "samples' range and sigma, then each row against its limit over the samples."
+  echo "mismatch samples, outside CI. The lines are as signoff sim printed them: the nominal run's"
+  echo "figures, each figure's range and sigma over the samples, then each row as signoff judges"
+  echo "it, on the nominal run (the rows have no samples of their own)."
   echo
   echo '```'
   grep -E "^systemsr tt|^row " "$out/run.log" || tail -n 8 "$out/run.log"

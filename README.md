@@ -111,7 +111,10 @@ main curves.
 The cells marked * are not from the sign-off: the cold start from rest is held at tt in
 CI, and `make coldstarts` ran it at ss_cold and ff_hot at commit 54b2039
 (doc/coldstart-corners.md), before the clamp's excess sink was halved and before the
-reference, its select and power good joined the regulator; not repeated since. The model's cold start reads 3 to 8 % longer than the
+reference, its select and power good joined the regulator; not repeated since. `make
+coldstarts-selfref` ran the self-referenced cold start at tt over 10 fixed-seed samples at
+commit 32481f7: t_rail 7.39 to 8.50 ms, VOUT's peak 1.13 to 1.85 % above its settled value,
+its error 5 ms after t_rail 2.24 to 5.70 % (doc/coldstart-selfref.md). The model's cold start reads 3 to 8 % longer than the
 transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA,
 most of it the clamp above its knee, which is meant to conduct there. The six planted
 faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding
