@@ -306,8 +306,9 @@ in ``signoff/pending`` with its figure.
      - high
      - Confirmed by the rows: the trip itself holds 0.2% sigma, but the LDO's offset was
        about 10 mV sigma at fb, almost all the 4/0.7 PMOS mirror's. The mirror is now
-       64/0.7 (drawn, LVS clean); about 0.5% sigma remains against the windows' need of
-       about 0.4% (doc/notes/pgood-first-cut.md). Power good also holds through EN's short
+       64/0.7 (drawn, LVS clean); one sigma is now about 0.39% and the 3 sigma spans leave
+       the windows by 0.1 to 0.4% at tt and ss_cold (doc/notes/pgood-first-cut.md). Power
+       good also holds through EN's short
        drops near its fall, which the cold start showed.
      - ``pgood_rise``, ``pgood_fall``, ``pgood_rise_selfref``, ``pgood_fall_selfref``
        (3sigma, missed, pending); ``pgood_low``, ``pgood_current``, ``pgood_delay``

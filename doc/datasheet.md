@@ -373,8 +373,9 @@ the extracted LDO core; `signoff/pending` gives each missed row's figures):
   (up to 1.4% over 0 to 70 C), which carries the self-referenced trimmed rail to 2 to 3% in
   a few samples; power good's trips at 3 sigma. Power good's own trip is held within
   about 0.2% sigma of FB, but the rail's settled value carries the LDO's offset: with the
-  LDO's mirror at 4/0.7 it was about 10 mV sigma at FB (1% of the rail); at 64/0.7 about
-  0.5% remains, against the 94 to 97% and 92 to 95% windows that need about 0.4%.
+  LDO's mirror at 4/0.7 it was about 10 mV sigma at FB (1% of the rail); at 64/0.7 the
+  3 sigma spans are about 2.3% wide (one sigma about 0.39%), and they leave the 94 to 97%
+  and 92 to 95% windows by 0.1 to 0.4% at tt and ss_cold (`.ci/run` at 13b4b03).
 
 The reference's timer REFOK and its response to a moving store are in
 doc/notes/reference-good-timer.md; power good's first trips, its offset budget and its EN

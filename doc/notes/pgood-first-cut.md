@@ -33,8 +33,12 @@ the extracted LDO core.
    93.6 to 96.8% at ff_hot; with the hysteresis cut from four to three units (the fall at
    4/14 sat near 92.8%) the fall is 91.9 to 94.9% at tt and 91.5 to 94.5% at ff_hot. About
    0.5% sigma remains (the pair's offset, the mirror's, power good's own 0.18%) against the
-   windows' need of about 0.4%, since the corners' means also move 0.6%. Next: the LDO's
-   pair larger, or power good's trip taken inside the OTA so that its offset is shared.
+   windows' need of about 0.4%, since the corners' means also move 0.6%. In `.ci/run` at
+   13b4b03 (reltol 1e-3 on this bench) the spans were 94.81 to 97.13% (rise) and 92.70 to
+   94.89% (fall) at tt, 95.03 to 97.39% and 92.98 to 95.21% at ss_cold, 94.47 to 96.78%
+   and 92.33 to 94.53% at ff_hot: one sigma about 0.39%, missing by 0.1 to 0.4% at tt and
+   ss_cold. Next: both trips about 0.3% lower, the LDO's pair larger, or power good's trip
+   taken inside the OTA so that its offset is shared.
 3. With REFSEL at VSTORE the spread is wider (about 1.4% sigma on the first wiring): VRS,
    behind some 50 Mohm, is not a stiff input for the two pairs on it, and at ff_hot some
    runs started the rail on a VREFI that had not settled.
