@@ -1,19 +1,11 @@
 clamp: store clamp voltage, knee, leakage, loop phase margin and the store ramp from rest
 .include $ROOT/benches/board.spice
+.include $ROOT/benches/clamp_parts.spice
 .param ishunt=250e-6 tramp=5m
 
 * Every clamp gets its IB from its own aloteg_bias on the same store, whose other outputs
 * feed the LDO's and the comparator's input diodes. The clamp has no VOUT input, so the
 * ramp case has VOUT at 0 by construction.
-.subckt clamp_bias VSTORE VSS IB_CLP
-xbias VSTORE VSS ibl ibc IB_CLP en aloteg_bias
-xdl   ibl ibl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-xdc   ibc ibc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-cw_ibl ibl VSS 20f
-cw_ibc ibc VSS 20f
-cw_ib  IB_CLP VSS 20f
-cw_en  en VSS 30f
-.ends clamp_bias
 
 xvref VREF 0 board_vref
 

@@ -1,30 +1,12 @@
 clamprsr: the clamp's current on the store's ramp from rest, on the macro's own VREFI, REFSEL at VSTORE
 .include $ROOT/benches/board.spice
+.include $ROOT/benches/clamp_parts.spice
 .param tramp=5m
 
 * As case D of benches/clamp.spice, but the clamp's reference is the macro's VREFI through
 * the reference select with REFSEL strapped to the store, on the mid code (the fuses are
 * read only once the rail is up). Its own deck, so that the mismatch samples of
 * benches/clamp_selfref.spice do not rerun it.
-.subckt clamp_bias VSTORE VSS IB_CLP
-xbias VSTORE VSS ibl ibc IB_CLP en aloteg_bias
-xdl   ibl ibl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-xdc   ibc ibc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-cw_ibl ibl VSS 20f
-cw_ibc ibc VSS 20f
-cw_ib  IB_CLP VSS 20f
-cw_en  en VSS 30f
-.ends clamp_bias
-* the reference and its select on a store ST, REFSEL strapped to ST; VRS into the clamp
-.subckt clamp_ref ST VSS VRS T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
-xref  vsr VSS vrefi refok T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 aloteg_ref
-xsel  ST ST vpin vrefi refok ST T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
-+ VRS enl vsr l0 l1 l2 l3 l4 lb0 lb1 lb2 lb3 lb4 VSS aloteg_refsel
-* the VREF pin open
-rpin  vpin VSS 1meg
-cpin  vpin VSS 1p
-cw_vrs VRS VSS 30f
-.ends clamp_ref
 
 * D: from rest, the harvest charges the store from 0 to about 2.1 V over {tramp}, as in
 * benches/clamp.spice, with the clamp on VREFI at the mid code; the feed carries the bias's

@@ -1,5 +1,6 @@
 clampsr: the clamp at 250 uA and at its knee on the macro's own VREFI, trimmed, REFSEL at VSTORE
 .include $ROOT/benches/board.spice
+.include $ROOT/benches/clamp_parts.spice
 .param ishunt=250e-6
 
 * As benches/clamp.spice, but each clamp's reference is the macro's VREFI through the
@@ -9,25 +10,6 @@ clampsr: the clamp at 250 uA and at its knee on the macro's own VREFI, trimmed, 
 * and C are trimmed as the tester trims the macro: at 27 C, the code whose VREFI is nearest
 * 1.0 V (benches/ref.spice's rule); then they run at the corner's temperature. The store's
 * ramp from rest is benches/clamp_ramp_selfref.spice.
-.subckt clamp_bias VSTORE VSS IB_CLP
-xbias VSTORE VSS ibl ibc IB_CLP en aloteg_bias
-xdl   ibl ibl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-xdc   ibc ibc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=1 ad=2.5 as=2.5 pd=11 ps=11
-cw_ibl ibl VSS 20f
-cw_ibc ibc VSS 20f
-cw_ib  IB_CLP VSS 20f
-cw_en  en VSS 30f
-.ends clamp_bias
-* the reference and its select on a store ST, REFSEL strapped to ST; VRS into the clamp
-.subckt clamp_ref ST VSS VRS T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
-xref  vsr VSS vrefi refok T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 aloteg_ref
-xsel  ST ST vpin vrefi refok ST T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4
-+ VRS enl vsr l0 l1 l2 l3 l4 lb0 lb1 lb2 lb3 lb4 VSS aloteg_refsel
-* the VREF pin open
-rpin  vpin VSS 1meg
-cpin  vpin VSS 1p
-cw_vrs VRS VSS 30f
-.ends clamp_ref
 
 * The references of A and C run from a 3.3 V supply of their own rather than from the
 * current-fed stores (3.28 and 3.5 V): VREFI moves 0.16% over 1.75 to 3.3 V, and on the

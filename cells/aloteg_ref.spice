@@ -92,9 +92,9 @@ xmnsu su nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 nf=1 ad=1 as=1 pd=5 ps
 * MPRG mirrors it into CRG (50 x 50, about 5 pF). Its drain sits on a diode, so it draws no
 * gate charge out of pb as rg rises (with MPC's drain on rg itself, the stack leaving
 * saturation near the store dipped VREFI 4 mV for a millisecond). REFOK rises at tt 1.6 ms
-* after a 50 us ramp to 3.3 V and 1.8 ms after a 2 ms one, with VREFI settled; with a single 0.42/20 PMOS
-* on pb the kick's recovery raised it within 50 us, and with a faithful copy of MP3 into a
-* 1 pF timer at 0.17 ms, both while VREFI was still near the store.
+* after a 50 us ramp to 3.3 V and 1.8 ms after a 2 ms one, with VREFI settled; with a
+* single 0.42/20 PMOS on pb the kick's recovery raised it within 50 us, and with a faithful
+* copy of MP3 into a 1 pF timer at 0.17 ms, both while VREFI was still near the store.
 xmpc_0 tc1 pb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmpc_1 tc2 pb tc1 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 xmpc_2 tc3 pb tc2 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
