@@ -7,7 +7,7 @@ CONFIG := signoff/aloteg.toml
 PYTHON ?= /usr/bin/python3
 JOBS ?= $(shell nproc)
 
-.PHONY: sim test signoff unit pending clean rtl layout crossings coldstarts coldstarts-selfref plots datasheet
+.PHONY: sim test signoff unit pending clean rtl layout crossings coldstarts coldstarts-selfref start40 plots datasheet
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.tcl,build/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -70,6 +70,11 @@ crossings: rtl layout
 # the whole-circuit cold start at ss_cold and ff_hot, outside CI (doc/coldstart-corners.md)
 coldstarts: rtl layout
 	crossings/coldstarts.sh
+
+# the start from rest at 40 mV on the harvest's transistor current, drawn blocks extracted,
+# at tt, ss_cold and ss_rclow, outside CI (doc/start40.md; about 5 minutes on 3 cores)
+start40: rtl layout
+	crossings/start40.sh
 
 # the self-referenced cold start at tt over 10 mismatch samples (about 10 minutes on 8 cores)
 coldstarts-selfref: rtl layout
