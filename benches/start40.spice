@@ -8,7 +8,8 @@ start40: the regulator and clamp from rest on the harvest's transistor current a
 * on 1 pF and 10 Mohm, no load.
 * Printed: t_store_2v_ms; v_en_rise_v, the store at EN's first rise after 2.0 V;
 * ireg_rise_ua, the regulator's largest store current while the store rises from 2.0 V to
-* EN's rise with VOUT at 0 (to the end of the run if EN never rises); t_rail_ms, the first
+* 20 mV below EN's rise, with VOUT at 0 (so that EN's own edge and the LDO's first pass
+* current stay out; to the end of the run if EN never rises); t_rail_ms, the first
 * time VOUT passes 1.14 V, or 'failed' if it does not within the 25 ms run; vout_end_v and
 * vstore_end_v at the end of the run. A figure that can't be found is printed as failed.
 .include $ROOT/benches/board.spice
@@ -48,9 +49,10 @@ if t2 > 0
   meas tran ten when v(xreg.en)=1.0 rise=1 td=$&t2
   let tw = tlast
   if ten > t2
-    let tw = ten
     meas tran v_en_rise_v find v(vst) at=$&ten
     print v_en_rise_v
+    let vw = v_en_rise_v - 0.02
+    meas tran tw when v(vst)=$&vw rise=1
   else
     echo "v_en_rise_v = failed"
   end

@@ -87,3 +87,10 @@ def test_deck_en_never_rises(tmp_path):
     assert found["t_rail_ms"] == "failed"
     assert float(found["t_store_2v_ms"]) == pytest.approx(5.5289, abs=0.01)
     assert float(found["ireg_rise_ua"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_deck_window_ends_before_en_edge(tmp_path):
+    done, found = run_deck(tmp_path, "edge_spike.spice")
+    assert done.returncode == 0, done.stderr[-500:]
+    assert float(found["v_en_rise_v"]) == pytest.approx(2.2, abs=0.005)
+    assert float(found["ireg_rise_ua"]) == pytest.approx(1.0, abs=0.01)
