@@ -336,6 +336,12 @@ in ``signoff/pending`` with its figure.
        strap carries no DC current by construction (not printed by a bench). The clamp's
        rows and the standing current also run with REFSEL at VSTORE.
      - ``bias_startup_slow``; ``clamp_ramp_selfref``, ``standing_store_selfref``
+   * - 40 mV start
+     - From rest at ss_rclow the trim select's shifters floated while VOUT and VDDT were
+       down, drew 9 uA, and the rail never rose.
+     - high
+     - A keeper on each shifter's low side, gated by the high side.
+     - ``start_40mv_rest``
 
 Start-up of the bias was checked once by hand: in a scratch copy with the start-up device
 (MK) removed, the start-up bench printed ``iref_err_pct = 99.977`` at vdd 2.0 V and tramp

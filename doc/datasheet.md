@@ -30,7 +30,7 @@ schematics with estimated wire loads.
 | reference (`aloteg_ref`) | 1.0 V (VREFI) from the store in the self-referenced mode: a weak-inversion beta multiplier's PTAT current, copied three times through strong-inversion PMOS stacks across R2, a 5-bit trim string and three native NMOS diodes; an edge-driven kick and a reference-good output REFOK from a timer. Unpowered in the VREF pin's mode. |
 | reference select (`aloteg_refsel`) | REFSEL's input with a keeper that holds an open pin at VSS and is off while the pin is strapped high; two transmission gates at the store's level pass VREF or VREFI to VRS, the reference of the LDO, the clamp and power good; the LDO's enable is EN and, in the self-referenced mode, REFOK; the trim code goes to the ladder in the VREF pin's mode and to the reference in the self-referenced one, the ladder then on its mid code. Static CMOS: no DC current in either mode. |
 | power good (`aloteg_pgood`) | A 10 nA NMOS pair compares the LDO's feedback FB with VRS through a ratioed PMOS load (rise near 95.5% of the rail, fall near 93.4% at tt), so its trip follows the rail's settled value; a NAND with the LDO's enable, held through drops of EN shorter than about 0.1 ms; PGOOD pulled up to VOUT and down by an NMOS driven from the store, so it is low with VOUT at 0. |
-| trim select (`aloteg_trimsel`) | Level shifters from the fuse bits (0 or VOUT) and from the SAR bits (0 or VDDT) to VSTORE. The SAR code is selected while VDDT is up, the fuse code otherwise. A weak pull-down holds a floating VDDT low. |
+| trim select (`aloteg_trimsel`) | Level shifters from the fuse bits (0 or VOUT) and from the SAR bits (0 or VDDT) to VSTORE. The SAR code is selected while VDDT is up, the fuse code otherwise. A weak pull-down holds a floating VDDT low. A keeper on each shifter holds it in its default state (the fuse code, 00000 before programming, n = 16) while its input's domain is down, as in a start from rest; in either settled state it draws no current. |
 | trim comparator (`aloteg_trimcmp`, drawn) | NMOS-input comparator on VDDT. CMP is high while VOUT is above VTEST. It draws nothing from VOUT while VDDT is 0. |
 | trim SAR (`rtl/aloteg_trim_sar.sv`) | sky130_fd_sc_hd logic on the tester supply. It searches the tap index MSB first and outputs the code in the fuse format. |
 

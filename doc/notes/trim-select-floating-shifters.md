@@ -68,6 +68,11 @@ aloteg_reg in build/, not committed), store from 2.0 V to 20 mV below EN's rise:
 
 Before the fix, once EN had burst and VOUT was left at 0.22 V (14 to 16 ms, store 2.20 V),
 the trim select drew 6.6 uA, the LDO 6.5 uA and the reference select 0.21 uA; after it, at
-the same time the rail was up (1.204 V, store 3.28 V) and the regulator drew 0.64 uA. The bench's window now ends 20 mV below EN's rise, so that EN's edge and
-the LDO's first pass current stay out of that figure; the figures of the later runs are in
-doc/start40.md.
+the same time the rail was up (1.204 V, store 3.28 V) and the regulator drew 0.64 uA. (That run was the bench's step-2 deck at ss_rclow for 16 ms, by
+hand.)
+
+The bench's window now ends 20 mV below EN's rise, so that EN's edge and
+the LDO's first pass current stay out of that figure. `make start40` at commit bb78f92
+(doc/start40.md): VOUT past 1.14 V at 9.97 ms at tt, 9.89 ms at ss_cold (18.16 ms before)
+and 10.04 ms at ss_rclow; the regulator's largest store current from 2.0 V to 20 mV below
+EN's rise 0.53, 0.36 and 0.41 uA.
