@@ -91,8 +91,8 @@ main curves.
 | VOUT peak in the cold start | at most 1.23 V | 1.204 V | 1.2067 V * | 1.2088 V * | system, from rest |
 | VOUT error 5 ms after 1.14 V | at most 2 % | 0.35 % | 0.56 % * | 0.74 % * | system, from rest |
 | VOUT error, store starting at 3.0 V | at most 8 % | 0.35 % | 0.33 % | 0.39 % | system, store0 3.0 V |
-| idle current | at most 1 uA | 0.441 uA | | | idle, 3.3 V, no load |
-| macro's store current at 2.0 V, REFSEL open / at VSTORE | at most 1 uA | 0.529 / 0.570 uA | | | idle and idlesr, TEG at 0 V, no load |
+| idle current | at most 1 uA | 0.441 uA | | | idle, 3.3 V, no load, PGOOD unloaded |
+| macro's store current at 2.0 V, REFSEL open / at VSTORE | at most 1 uA | 0.529 / 0.570 uA | | | idle and idlesr, TEG at 0 V, no load, PGOOD unloaded |
 | VREFI untrimmed, mean less / plus 3 sigma | 0.95 to 1.05 V | **0.936** / 1.040 V | 0.953 / **1.053 V** | **0.927** / 1.034 V | ref, 27 C, mid code, 10 samples (missed, pending) |
 | VREFI trimmed at 27 C / drift over 0 to 70 C after trim | within 0.36 % / 0.45 % | 0.16 / **-0.65 %** | 0.16 / **-1.11 %** | -0.19 / **-1.39 %** | ref, 10 samples (drift missed, pending) |
 | VREFI line 1.75 to 3.3 V / current at 2.0 V | at most 0.2 % / 40 nA | 0.16 % / 22.3 nA | 0.18 % | 0.15 % | ref |

@@ -114,9 +114,10 @@ is edge-driven, like the bias's) and REFOK rises some 1.6 ms later at tt (a scra
 the regulator on the schematic, after a 50 us store ramp); the LDO's enable
 waits for both EN and REFOK. The trim code then trims VREFI's PTAT share and the ladder stays
 on its mid code, so the tester's one search trims the reference that the LDO and the clamp
-share. The macro's standing current at a 2.0 V store is 0.529 uA with REFSEL open and
-0.570 uA with it at VSTORE (the reference draws 22.3 nA; in the VREF pin's mode it is
-unpowered), from `.ci/run` at 13b4b03. While the store moves, VREFI moves with it (about 5%
+share. The macro's standing current at a 2.0 V store, with PGOOD unloaded, is 0.529 uA with
+REFSEL open and 0.570 uA with it at VSTORE (the reference draws 22.3 nA; in the VREF pin's
+mode it is unpowered), from `.ci/run` at 13b4b03; a load on PGOOD adds VOUT over its
+resistance to the store current, since PGOOD is pulled up to VOUT. While the store moves, VREFI moves with it (about 5%
 at 0.5 V/ms, see the caveats), and the LDO cannot pull VOUT down again, so after the
 self-referenced cold start at 50 mV VOUT stood 5.0% above 1.2 V 5 ms after t_rail in that
 run, against the untrimmed rail's 8%.
