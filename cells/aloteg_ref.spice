@@ -58,7 +58,8 @@ xmp5c VREFI pb p5 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4 nf=12 ad=120 as=
 * R2 about 49 Mohm of the same poly as R: with the string at its middle the PTAT share is
 * near 0.65 V, and R2 / R sets it whatever the poly's corner
 xr2   VREFI g5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=8160
-* trim string: binary segments of about 370 kohm a unit (about 0.5% of VREFI), each
+* trim string: binary segments of about 370 kohm a unit (VREFI's step per unit, as run, is
+* in the datasheet's tester trim procedure), each
 * shorted by an NMOS switch whose gate is at the store, far above the string's 0.3 V
 * (T high inserts the segment; the middle code, T4 alone, inserts half the string)
 xrt4  g5 g4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=860

@@ -342,6 +342,12 @@ in ``signoff/pending`` with its figure.
      - high
      - A keeper on each shifter's low side, gated by the high side.
      - ``start_40mv_rest``
+   * - Datasheet
+     - The standing current omitted PGOOD's load; the reference's trim step was the design
+       estimate, 0.5%.
+     - low
+     - PGOOD unloaded named, with a load's VOUT over R; the step from the ref bench's run.
+     - ``standing_store``, ``vrefi_trimmed``
 
 Start-up of the bias was checked once by hand: in a scratch copy with the start-up device
 (MK) removed, the start-up bench printed ``iref_err_pct = 99.977`` at vdd 2.0 V and tramp

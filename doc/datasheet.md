@@ -162,7 +162,12 @@ In the self-referenced mode the tester straps REFSEL to VSTORE as the board does
 code then trims VREFI instead of the ladder and a code found in one mode is wrong in the other.
 VREF is not applied, and the tester waits about 4 ms at step 1, until REFOK has let the LDO
 start (the self-referenced rail bench, `benches/rail_selfref.spice`, holds 4 ms). The steps
-are otherwise the same; the reference's step is about 0.5% of VREFI.
+are otherwise the same. The reference's step per code is 0.37 to 0.39% of VREFI at tt,
+0.35 to 0.38% at ss_cold and 0.38 to 0.41% at ff_hot, so the 32 codes span about 12% of
+VREFI: the ref bench in `.ci/run` at f85f609 printed, for each of its 10 mismatch samples,
+VREFI on the mid code and on the code its search chose, and the step is their difference
+over the codes between (schematic reference; the samples whose search kept the mid code
+give none).
 
 ## Measured corners
 
