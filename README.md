@@ -32,7 +32,7 @@ discharged chip from the TEG alone; PGOOD tells the host when the rail is in its
 ## Results
 
 The figures below come from the last full sign-off, `.ci/run` on a clean clone of commit
-13b4b03 (`signoff run` on the five configurations side by side, 46.8 minutes on 8 cores,
+f85f609 (`signoff run` on the five configurations side by side, 41.4 minutes on 8 cores,
 over CI's 30-minute budget; doc/ci-time.md, signoff/pending). It ended SIGNOFF PASS for
 `signoff/aloteg_ldo.toml`, `signoff/aloteg_trimcmp.toml` and `signoff/aloteg_clamp.toml`,
 and SIGNOFF OPEN for `signoff/aloteg.toml` (63 of its 72 rows met) and
@@ -58,22 +58,22 @@ main curves.
 | store current, 50 mV | at least 8 uA | 14.50 uA | 14.87 uA | 13.54 uA | harvest, store held at 2.0 V |
 | store current, 40 mV | at least 3 uA | 9.78 uA | 10.14 uA | 9.20 uA | harvest, store held at 2.0 V |
 | D2 junction share | at most 1 % | 0.003 % | 0.0001 % | 0.21 % | harvest |
-| cold start from rest, 50 mV (model) | at most 20 ms | 6.56 ms | 6.60 ms | 6.92 ms | model, VOUT passes 1.14 V |
-| store to 2.0 V from rest, 40 mV (model) | at most 20 ms | 3.53 ms | 3.50 ms | 3.81 ms | model |
+| cold start from rest, 50 mV (model) | at most 20 ms | 6.50 ms | 6.46 ms | 6.92 ms | model, VOUT passes 1.14 V |
+| store to 2.0 V from rest, 40 mV (model) | at most 20 ms | 3.53 ms | 3.47 ms | 3.81 ms | model |
 | model against transistors | at most 20 % | 1.31 % | 1.62 % | 1.35 % | model, store current at 2.0 V and 50 mV, a point left out of the fit |
-| stretch: store to 2.0 V at 25 mV (model) | at most 20 ms | 9.39 ms | | | model |
-| stretch: cold start within 10 ms (model) | at most 10 ms | 6.56 ms | | | model |
+| stretch: store to 2.0 V at 25 mV (model) | at most 20 ms | 9.35 ms | | | model |
+| stretch: cold start within 10 ms (model) | at most 10 ms | 6.50 ms | | | model |
 | rail untrimmed | at most 8 % | 1.80 % | 1.73 % | 1.95 % | rail, 2.0 and 3.3 V, 0 and 10 uA |
-| rail trimmed | at most 2 % | 1.21 % | 1.13 % | 1.36 % | rail, code found at 27 C, held on FUSE0..4 |
+| rail trimmed | at most 2 % | 1.21 % | 1.07 % | 1.36 % | rail, code found at 27 C, held on FUSE0..4 |
 | LDO alone, untrimmed | at most 8 % | 1.63 % | 1.53 % | 1.82 % | ldo (aloteg_ldo.toml), 20 nA bias |
 | trim code error | at most 1 code | 1 | 1 | 1 | trim, SAR in Icarus through d_cosim |
 | load step droop, 10 uA in 1 us | at most 40 mV | 17.3 mV | 16.0 mV | 19.5 mV | loadstep, 2.0 and 3.3 V |
 | LDO phase margin | at least 50 deg | 84.9 deg | 83.9 deg | 85.9 deg | stab, 0 to 10 uA, 2.0 and 3.3 V |
 | phase margin 40 mV above EN's fall | at least 50 deg | 85.7 deg | 84.7 deg | 86.5 deg | stablow, 10 uA |
 | EN rise, every sample / mean less 3 sigma | above 2.02 V | 2.194 / 2.150 V | 2.185 / 2.141 V | 2.197 / 2.153 V | startup, 10 ms ramp, 10 samples |
-| EN fall, every sample | 1.8 to 1.95 V | 1.808 V | 1.933 V | **1.786 V, missed** | startup, 10 ms ramp, 10 samples |
+| EN fall, every sample | 1.8 to 1.95 V | 1.808 V | 1.932 V | **1.786 V, missed** | startup, 10 ms ramp, 10 samples |
 | EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.771** / 1.973 V | **1.780** / **1.987 V** | **1.750** / 1.946 V | startup, 10 ms ramp, 10 samples (missed, pending) |
-| bias start-up error | at most 5 % | 0.0001 % | 0.0001 % | 0 % | startup, ramps of 10 us, 10 ms and 100 ms |
+| bias start-up error | at most 5 % | 0.0001 % | 0 % | 0 % | startup, ramps of 10 us, 10 ms and 100 ms |
 | trim comparator offset, mean less 3 sigma (worst side) | within 3 mV | -1.71 mV | -2.00 mV | -1.39 mV | offset, extracted comparator, 10 samples |
 | largest ladder step | at most 0.8 % | 0.718 % | 0.718 % | 0.718 % | ladder, 5 uA |
 | ladder span below / above | at least 8 % | 8.73 / 9.85 % | 8.74 / 9.86 % | 8.73 / 9.85 % | ladder, 5 uA |
@@ -83,26 +83,26 @@ main curves.
 | clamp phase margin, 1 to 250 uA | at least 50 deg | 65.5 deg | 72.6 deg | 77.8 deg | clamp |
 | drawn clamp: knee 3 sigma / margin at 1 uA / ramp | 3.2 V / 50 deg / 30 nA | 3.228 V / 56.2 deg / 18.5 nA | 3.221 V / 65.6 deg / 16.4 nA | 3.230 V / 77.8 deg / 26.6 nA | knee and clamp, extracted clamp and bias (aloteg_clamp.toml) |
 | drawn bias: EN fall, mean less / plus 3 sigma | 1.8 to 1.95 V | **1.762** / 1.894 V | **1.772** / 1.908 V | **1.740** / 1.869 V | detector, extracted bias (aloteg_bias.toml, pending) |
-| free store with VREF at 0, 150 mV | at most 5.0 V | 3.27 V | 2.99 V | 3.90 V | surplus, VREF 0 |
+| free store with VREF at 0, 150 mV | at most 5.0 V | 4.48 V | 4.93 V | 3.90 V | surplus, VREF 0 (see below) |
 | GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.32 V | 4.58 / 3.33 V | 3.78 / 3.30 V | surplus |
-| whole-circuit cold start, 50 mV | at most 20 ms | 6.20 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
+| whole-circuit cold start, 50 mV | at most 20 ms | 6.14 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
 | start from rest, 40 mV, harvest as its transistor current * | VOUT past 1.14 V within 25 ms | 9.97 ms | 9.89 ms | | start40 (make start40), drawn blocks extracted; ss_rclow 10.04 ms |
-| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.57 ms | | | system, load from rest |
+| whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.47 ms | | | system, load from rest |
 | VOUT peak in the cold start | at most 1.23 V | 1.204 V | 1.2067 V * | 1.2088 V * | system, from rest |
 | VOUT error 5 ms after 1.14 V | at most 2 % | 0.35 % | 0.56 % * | 0.74 % * | system, from rest |
 | VOUT error, store starting at 3.0 V | at most 8 % | 0.35 % | 0.33 % | 0.39 % | system, store0 3.0 V |
 | idle current | at most 1 uA | 0.441 uA | | | idle, 3.3 V, no load, PGOOD unloaded |
 | macro's store current at 2.0 V, REFSEL open / at VSTORE | at most 1 uA | 0.529 / 0.570 uA | | | idle and idlesr, TEG at 0 V, no load, PGOOD unloaded |
-| VREFI untrimmed, mean less / plus 3 sigma | 0.95 to 1.05 V | **0.936** / 1.040 V | 0.953 / **1.053 V** | **0.927** / 1.034 V | ref, 27 C, mid code, 10 samples (missed, pending) |
+| VREFI untrimmed, mean less / plus 3 sigma | 0.95 to 1.05 V | **0.936** / 1.038 V | 0.950 / **1.053 V** | **0.927** / 1.028 V | ref, 27 C, mid code, 10 samples (missed, pending) |
 | VREFI trimmed at 27 C / drift over 0 to 70 C after trim | within 0.36 % / 0.45 % | 0.16 / **-0.65 %** | 0.16 / **-1.11 %** | -0.19 / **-1.39 %** | ref, 10 samples (drift missed, pending) |
 | VREFI line 1.75 to 3.3 V / current at 2.0 V | at most 0.2 % / 40 nA | 0.16 % / 22.3 nA | 0.18 % | 0.15 % | ref |
-| self-referenced rail untrimmed / trimmed | at most 8 / 2 % | 3.62 / **2.41 %** | 4.29 / **3.68 %** | 4.39 / **2.12 %** | railsr, REFSEL at VSTORE, VREF open, 10 samples (trimmed missed, pending) |
-| self-referenced cold start, 50 mV: t_rail / peak / error | 20 ms / 2.5 % / 8 % | 7.85 ms / 1.28 % / 5.00 % | | | systemsr, VREF open, from rest |
-| clamp knee / 250 uA at 3 sigma, ramp, REFSEL at VSTORE | 3.2 V / 3.6 V / 30 nA | 3.235 / 3.539 V / 16.3 nA | 3.257 / 3.596 V / 14.0 nA | 3.250 / 3.532 V / 24.6 nA | clampsr (VREFI trimmed at 27 C), clamprsr |
+| self-referenced rail untrimmed / trimmed | at most 8 / 2 % | 3.87 / **2.25 %** | 4.14 / **3.56 %** | 4.66 / 1.70 % | railsr, REFSEL at VSTORE, VREF open, 10 samples (trimmed missed, pending) |
+| self-referenced cold start, 50 mV: t_rail / peak / error | 20 ms / 2.5 % / 8 % | 7.59 ms / 1.28 % / 4.99 % | | | systemsr, VREF open, from rest |
+| clamp knee / 250 uA at 3 sigma, ramp, REFSEL at VSTORE | 3.2 V / 3.6 V / 30 nA | 3.235 / 3.540 V / 16.3 nA | 3.257 / 3.596 V / 14.0 nA | 3.250 / 3.532 V / 24.6 nA | clampsr (VREFI trimmed at 27 C), clamprsr |
 | PGOOD rise, mean less / plus 3 sigma | 94 to 97 % | 94.81 / **97.13 %** | 95.03 / **97.39 %** | 94.47 / 96.78 % | pgood, REFSEL open, 10 samples (missed, pending) |
 | PGOOD fall, mean less / plus 3 sigma | 92 to 95 % | 92.70 / 94.89 % | 92.98 / **95.21 %** | 92.33 / 94.53 % | pgood, REFSEL open, 10 samples (missed, pending) |
-| PGOOD rise / fall at 3 sigma, REFSEL at VSTORE | 94 to 97 / 92 to 95 % | **97.24** / 94.91 % | **98.10** / **95.79 %** | 94.23 / **91.99 %** | pgoodsr, worst side (missed, pending) |
-| PGOOD low sinking 1 uA / current / delay in the cold start | 0.1 V / 30 nA / 0.5 ms | 5.3 mV / 9.1 nA / 0.076 ms | 7.5 mV | 11.5 mV | pgood, system |
+| PGOOD rise / fall at 3 sigma, REFSEL at VSTORE | 94 to 97 / 92 to 95 % | **97.25** / 94.94 % | **98.10** / **95.80 %** | 94.22 / **91.98 %** | pgoodsr, worst side (missed, pending) |
+| PGOOD low sinking 1 uA / current / delay in the cold start | 0.1 V / 30 nA / 0.5 ms | 5.3 mV / 9.1 nA / 0.075 ms | 5.8 mV | 23.7 mV | pgood, system |
 | trim SAR bench: failures / trims checked | 0 / at least 32 | 0 / 164 | | | sar, Icarus, around the model of the LDO and comparator |
 | trim SAR: unknown outputs after reset | 0 | 0 | | | sar, Icarus |
 | SAR flow: setup slack slow / fast | at least 0 ns | 28515 / 28516 ns | | | flow, stock OpenROAD, 5 % derate |
@@ -122,8 +122,12 @@ reference, its select and power good joined the regulator; not repeated since. `
 coldstarts-selfref` ran the self-referenced cold start at tt over 10 fixed-seed samples at
 commit 32481f7: t_rail 7.39 to 8.50 ms, VOUT's peak 1.13 to 1.85 % above its settled value,
 its error 5 ms after t_rail 2.24 to 5.70 % (doc/coldstart-selfref.md). The model's cold start reads 3 to 8 % longer than the
-transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 24 / 21 / 26 uA,
-most of it the clamp above its knee, which is meant to conduct there. The six planted
+transistors' (doc/notes/model.md). At 3.3 V the macro's store current is 13.3 / 11.6 / 14.9 uA (tt / ss_cold / ff_hot),
+most of it the clamp above its knee, which is meant to conduct there. The free store with
+VREF at 0 reads 4.48 / 4.93 / 3.90 V against 3.27 / 2.99 / 3.90 V at commit 13b4b03: with
+VOUT held at 0 by the zero reference, the trim select's floating shifters had drawn some
+microamperes from the store and held it lower; with their keepers the clamp's backstop
+alone holds it, 70 mV inside the 5.0 V limit at ss_cold. The six planted
 faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SAR deciding
 one cycle early, the reference select's gates inverted so that REFSEL open picks the dead
 VREFI, one finger of the LDO's input pair on the wrong net in the layout, and one device of
@@ -155,8 +159,12 @@ open and all of the locked rows are met.
 - `make test` passes the tests and is what `.ci/run` calls: it builds the SAR for
   co-simulation and the drawn blocks' GDS (`make layout`), runs the unit tests of the
   project's own measurement code, runs `signoff run` whole on every configuration in
-  `signoff/` side by side, and prints `signoff/pending`. It took 15 minutes on
-  8 cores (880 s at commit 2f16539).
+  `signoff/` side by side, and prints `signoff/pending`. It took 41.4 minutes on
+  8 cores at commit f85f609, over the 30-minute budget (pending `ci_time_budget`).
+- `make crossings`, `make coldstarts`, `make coldstarts-selfref` and `make start40` run
+  the benches that CI leaves out (the crossings of the ranges, the whole-circuit cold
+  start at ss_cold and ff_hot, the self-referenced cold start over mismatch, the start from
+  rest at 40 mV with the drawn blocks extracted) and write their pages in doc/.
 - `make plots` draws the datasheet's curves from fresh bench runs at tt (about
   6 minutes), and `make datasheet COMMIT=... COMMAND=...` writes its measured corners from
   the last `signoff run` of both configurations.

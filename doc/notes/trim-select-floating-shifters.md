@@ -76,3 +76,12 @@ the LDO's first pass current stay out of that figure. `make start40` at commit b
 (doc/start40.md): VOUT past 1.14 V at 9.97 ms at tt, 9.89 ms at ss_cold (18.16 ms before)
 and 10.04 ms at ss_rclow; the regulator's largest store current from 2.0 V to 20 mV below
 EN's rise 0.53, 0.36 and 0.41 uA.
+
+## A figure that leaned on the fault
+
+The surplus bench with VREF at 0 (row backstop_store: 150 mV into a free store, VOUT held at
+0 by the zero reference) read 3.27, 2.99 and 3.90 V at tt, ss_cold and ff_hot at commit
+13b4b03. With VOUT at 0 the fuse shifters' domain is down, and the floating shifters drew
+some microamperes from the store, enough to hold it there. With the keepers (`.ci/run` at
+f85f609) the clamp's backstop alone holds the store, at 4.48, 4.93 and 3.90 V: the row is
+met, 70 mV inside its 5.0 V limit at ss_cold.
