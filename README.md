@@ -132,7 +132,10 @@ faults (the trim select's MSB left uninverted, C1 at a tenth of its size, the SA
 one cycle early, the reference select's gates inverted so that REFSEL open picks the dead
 VREFI, one finger of the LDO's input pair on the wrong net in the layout, and one device of
 the comparator's mirror stack with its gate on the wrong net in its layout) and the two in
-the clamp's and the bias's layouts were each caught by their configuration's faults check. The crossings of the ranges (slow and hot, fast and cold, fast and hot at a
+the clamp's and the bias's layouts were each caught by their configuration's faults check;
+the trim select's shifters without their keepers, planted in crossings/aloteg_start.toml,
+failed start_40mv_rest there (`signoff run crossings/aloteg_start.toml` on the tree that added it,
+outside CI: DRC, LVS and extraction of the four drawn blocks passed, faults 1 of 1). The crossings of the ranges (slow and hot, fast and cold, fast and hot at a
 2.0 V store, passives against transistors) were run outside CI with `make crossings` at
 commit 26adb81 and met all 95 rows printed (doc/crossings.md), and were not repeated for
 the resized clamp. The cells marked * are as before. The LDO core's layout (21,599 um2),
