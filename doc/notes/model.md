@@ -22,7 +22,7 @@ and runs it. Failures met while building it:
 ## Model against the transistors
 
 The model's t_rail reads 3 to 8 % longer than the whole-circuit transistor cold start
-(6.56 against 6.25 ms at tt). Fed by a DC current, the model's regulator bursts between
+(6.49 against 6.14 ms at tt in `.ci/run` at f85f609). Fed by a DC current, the model's regulator bursts between
 EN's thresholds (2.28 and 1.93 V at tt). In the transistor circuit the store sits near
 1.97 V and VOUT rises a little every oscillator cycle, so the model's store sits higher
 while the rail charges and its harvest is about 3 % lower there.
@@ -30,3 +30,29 @@ while the rail charges and its harvest is about 3 % lower there.
 EN's fall reads 1.926 V at tt in the model's regulator run (0.1 V/ms descent) and 1.892 V
 in the startup bench (0.28 V/ms ramp), so the fall moves with the rate of descent. Both
 are inside the 1.8 to 1.95 V row.
+
+## Regulator parameters
+
+The model bench's fitted regulator figures in `.ci/run` at f85f609 (transistor runs of the
+regulator at each corner; the trim select with its keepers): the store at which the bias
+starts, EN's rise and fall, the clamp's knee, the LDO's dropout and regulated VOUT, the
+regulator's store current at 2.0 V with the rail down (iq_off) and up (iq_on), its pass
+current limit at 2.0 V, the resistance that discharges the rail once EN has fallen, and the model's cold start at 50 mV
+and store time to 2.0 V at 40 mV. The drain with the rail down is sampled at 1.5 and 2.0 V
+only; the band from 2.0 V to EN's rise is measured by the start40 bench, outside CI
+(doc/start40.md).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| v_bias_on_v | 0.98218 | 1.076 | 0.86875 |
+| v_en_rise_v | 2.2815 | 2.274 | 2.2815 |
+| v_en_fall_v | 1.9266 | 1.939 | 1.9008 |
+| v_knee_v | 3.2852 | 3.2845 | 3.2851 |
+| v_drop_v | 0.37219 | 0.31713 | 0.35052 |
+| v_reg_v | 1.2028 | 1.2008 | 1.2031 |
+| iq_off_2v_ua | 0.2396 | 0.2051 | 0.2906 |
+| iq_on_2v_ua | 0.3652 | 0.3407 | 0.3969 |
+| i_limit_2v_ua | 37.42 | 31.58 | 44.2 |
+| r_rail_mohm | 8.032 | 8.735 | 7.242 |
+| t_rail_ms | 6.4945 | 6.4625 | 6.921 |
+| t_store_ms | 3.5285 | 3.4735 | 3.8105 |
