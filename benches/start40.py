@@ -70,12 +70,13 @@ def main():
                                     characterize.compose(harvest, {"emf": emf, "vdd": level}))
         points.append((level, store_current(log, level)))
     icept, slope = harvest_line(points)
-    print(f"i_harvest_2v_ua = {points[0][1]:.6g}")
-    print(f"i_harvest_2v3_ua = {points[1][1]:.6g}")
-    print(f"harvest_slope_ua_per_v = {slope * 1e6:.6g}")
     deck = characterize.compose((ROOT / "benches" / "start40.spice").read_text(),
                                 {"emf": emf, "ha": f"{icept:.6e}", "hb": f"{slope:.6e}"})
     log = characterize.simulate("start40", deck)
+    # every figure is printed only once both steps have run
+    print(f"i_harvest_2v_ua = {points[0][1]:.6g}")
+    print(f"i_harvest_2v3_ua = {points[1][1]:.6g}")
+    print(f"harvest_slope_ua_per_v = {slope * 1e6:.6g}")
     print("\n".join(step2_figures(log)))
 
 
