@@ -43,22 +43,10 @@ def store_current(log, level):
 
 
 def step2_figures(log):
-    """Step 2's figures as 'name = value' lines, in FIGURES order: the last value the deck
-    printed under each name, or 'failed' where it printed none or printed 'failed'."""
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in FIGURES:
-            found[words[0]] = words[2]
-    lines = []
-    for name in FIGURES:
-        value = found.get(name, "failed")
-        try:
-            float(value)
-        except ValueError:
-            value = "failed"
-        lines.append(f"{name} = {value}")
-    return lines
+    """Step 2's figures as 'name = value' lines, in FIGURES order, from the deck's printed
+    values; 'failed' where it printed none, 'failed' or a value that is not a number."""
+    values = fit.printed_values(log)
+    return [f"{name} = {values[name]:.6g}" if name in values else f"{name} = failed" for name in FIGURES]
 
 
 def main():

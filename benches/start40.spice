@@ -4,7 +4,7 @@ start40: the regulator and clamp from rest on the harvest's transistor current a
 * current at this corner into stores held at 2.0 and 2.3 V (the harvest bench, step 1).
 * Below 2.0 V the line is an extrapolation; it sets only how soon the store gets to 2.0 V.
 * The regulator (aloteg_reg) and the clamp run on transistors as cells/aloteg.spice wires
-* them, from rest: tester absent, fuses low, REFSEL open, VREF 1.0 V through 10 kohm, PGOOD
+* them, with the regulator on its own ammeter (so not the macro's instance), from rest: tester absent, fuses low, REFSEL open, VREF 1.0 V through 10 kohm, PGOOD
 * on 1 pF and 10 Mohm, no load.
 * Printed: t_store_2v_ms; v_en_rise_v, the store at EN's first rise after 2.0 V;
 * ireg_rise_ua, the regulator's largest store current while the store rises from 2.0 V to
@@ -20,17 +20,16 @@ bhar 0 vst I = max({ha} + {hb}*v(vst), 0)
 xst  vst 0 board_store
 cwst vst 0 60f
 vamr vst str 0
-vamc vst stc 0
 xreg str VOUT VREF VTEST VDDT CMP SAR0 SAR1 SAR2 SAR3 SAR4
 + FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 ib_clp 0 REFSEL PGOOD vrs aloteg_reg
-xclp stc 0 ib_clp vrs aloteg_clamp
+xclp vst 0 ib_clp vrs aloteg_clamp
 xout VOUT 0 board_out
 xload VOUT 0 board_load
 xpgl PGOOD 0 board_pgood
 xvref VREF 0 board_vref
 xuse VDDT VTEST CMP SAR0 SAR1 SAR2 SAR3 SAR4 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 0 board_use
 
-.save v(vst) v(VOUT) v(xreg.en) i(vamr) i(vamc)
+.save v(vst) v(VOUT) v(xreg.en) i(vamr)
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ doc=doc/start40.md
   echo "clamp and bias are the netlists extracted from their layouts, every other block its"
   echo "schematic. The figures are as the bench printed them: t_rail_ms (VOUT first past"
   echo "1.14 V), ireg_rise_ua (the regulator's largest store current while the store rises from"
-  echo "2.0 V to EN's rise), v_en_rise_v, t_store_2v_ms and the harvest's two points."
+  echo "2.0 V to 20 mV below EN's rise), v_en_rise_v, t_store_2v_ms and the harvest's two points."
   for corner in $corners; do
     echo
     echo "## $corner"

@@ -45,7 +45,7 @@ def test_step2_figures_order_failed_and_garbled():
     log = ("t_rail_ms = 7.5\nvout_end_v = 1.145\nt_store_2v_ms = 5.5\nireg_rise_ua = 2.0e+00\n"
            "v_en_rise_v = failed\nvstore_end_v = 2.2x\nt2 = 5.5e-03\n")
     assert start40.step2_figures(log) == [
-        "t_store_2v_ms = 5.5", "v_en_rise_v = failed", "ireg_rise_ua = 2.0e+00", "t_rail_ms = 7.5",
+        "t_store_2v_ms = 5.5", "v_en_rise_v = failed", "ireg_rise_ua = 2", "t_rail_ms = 7.5",
         "vout_end_v = 1.145", "vstore_end_v = failed"]
     assert start40.step2_figures("") == [f"{name} = failed" for name in start40.FIGURES]
 
