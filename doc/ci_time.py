@@ -39,7 +39,31 @@ def bench_times(spec):
     return table
 
 
-def document(tables, commit, seconds):
+def extracted_counts(signoff):
+    """{cell: (kit devices, parasitic capacitors)} of every block that a run simulated from
+    its extracted netlist: the X and C lines of each subcircuit that signoff's cells.spice
+    heads '* NAME, extracted by Magic'. A cell seen twice must count the same both times."""
+    counts = {}
+    for cells in sorted(signoff.glob("*/spec/*/*/cells.spice")):
+        name, devices, caps = None, 0, 0
+        for line in cells.read_text(errors="replace").splitlines():
+            if line.endswith(", extracted by Magic") and line.startswith("* "):
+                name = line[2:-len(", extracted by Magic")]
+            elif name and line.lower().startswith(".ends"):
+                if name in counts and counts[name] != (devices, caps):
+                    raise RunError(f"{cells}: {name} counts {devices} devices here, {counts[name][0]} elsewhere")
+                counts[name] = (devices, caps)
+                name, devices, caps = None, 0, 0
+            elif name and line[:1] in "Xx":
+                devices += 1
+            elif name and line[:1] in "Cc":
+                caps += 1
+        if name:
+            raise RunError(f"{cells}: {name} has no .ends")
+    return counts
+
+
+def document(tables, commit, seconds, counts=None):
     lines = [
         "# CI time",
         "",
@@ -64,6 +88,16 @@ def document(tables, commit, seconds):
         "sets a floor under CI's wall time. The longer sweeps are make targets outside CI:",
         "`make crossings` (doc/crossings.md) and `make coldstarts` (doc/coldstart-corners.md).",
     ]
+    if counts:
+        lines += [
+            "",
+            "The drawn blocks as the runs simulated them, extracted by Magic (the X lines: the",
+            "kit's transistors, resistors and capacitors; the C lines: wiring capacitance):",
+            "",
+            "| block | devices | parasitic capacitors |",
+            "|---|---|---|",
+        ]
+        lines += [f"| {name} | {devices} | {caps} |" for name, (devices, caps) in sorted(counts.items())]
     return "\n".join(lines) + "\n"
 
 
@@ -80,10 +114,11 @@ def main(argv=None):
         if not configs:
             raise RunError(f"{signoff}: no configuration was run")
         tables = {config: bench_times(signoff / config / "spec") for config in configs}
+        counts = extracted_counts(signoff)
     except RunError as error:
         print(f"ci_time: {error}", file=sys.stderr)
         return 1
-    pathlib.Path(args.out).write_text(document(tables, args.commit, args.seconds))
+    pathlib.Path(args.out).write_text(document(tables, args.commit, args.seconds, counts))
     return 0
 
 

@@ -54,3 +54,42 @@ def test_document_names_the_longest_run(tmp_path):
     text = ci_time.document(tables, "abc1234", 900)
     assert "two's ldo bench at 50 s" in text
     assert "| one | rail | 2 | 42 | 30 |" in text
+
+
+EXTRACTED = """* The cells of bench knee
+* blk_a, extracted by Magic
+.subckt blk_a A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+X1 A VSS VSS sky130_fd_pr__res_high_po_0p35 l=10
+C0 A VSS 1e-15
+.ends blk_a
+* blk_b
+.subckt blk_b A VSS
+X0 A A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends blk_b
+"""
+
+
+def test_extracted_counts_known_answer(tmp_path):
+    run = tmp_path / "cfg" / "spec" / "knee" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(EXTRACTED)
+    # blk_b is a schematic (no 'extracted by Magic' line), so it is not counted
+    assert ci_time.extracted_counts(tmp_path) == {"blk_a": (2, 1)}
+
+
+def test_extracted_counts_disagreeing_runs_fail(tmp_path):
+    for corner, text in (("tt", EXTRACTED), ("ff", EXTRACTED.replace("C0 A VSS 1e-15\n", "X2 A B VSS VSS m\n"))):
+        run = tmp_path / "cfg" / "spec" / "knee" / corner
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text(text)
+    with pytest.raises(ci_time.RunError):
+        ci_time.extracted_counts(tmp_path)
+
+
+def test_extracted_counts_cut_file_fails(tmp_path):
+    run = tmp_path / "cfg" / "spec" / "knee" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(EXTRACTED.split(".ends blk_a")[0])
+    with pytest.raises(ci_time.RunError):
+        ci_time.extracted_counts(tmp_path)

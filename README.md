@@ -86,7 +86,7 @@ main curves.
 | free store with VREF at 0, 150 mV | at most 5.0 V | 4.48 V | 4.93 V | 3.90 V | surplus, VREF 0 (see below) |
 | GATE peak / free store, 150 mV | at most 5.0 / 3.6 V | 4.23 / 3.32 V | 4.58 / 3.33 V | 3.78 / 3.30 V | surplus |
 | whole-circuit cold start, 50 mV | at most 20 ms | 6.14 ms | 6.25 ms * | 6.63 ms * | system, from rest, tester absent, fuses low |
-| start from rest, 40 mV, harvest as its transistor current * | VOUT past 1.14 V within 25 ms | 9.97 ms | 9.89 ms | | start40 (make start40), drawn blocks extracted; ss_rclow 10.04 ms |
+| start from rest, 40 mV, harvest as its transistor current * | VOUT past 1.14 V within 25 ms | 10.02 ms | 9.54 ms | | start40 (make start40), drawn blocks extracted; ss_rclow 10.05 ms |
 | whole-circuit cold start, 50 mV, 10 uA from t = 0 | at most 20 ms | 13.47 ms | | | system, load from rest |
 | VOUT peak in the cold start | at most 1.23 V | 1.204 V | 1.2067 V * | 1.2088 V * | system, from rest |
 | VOUT error 5 ms after 1.14 V | at most 2 % | 0.35 % | 0.56 % * | 0.74 % * | system, from rest |
@@ -110,10 +110,10 @@ main curves.
 | SAR flow: detailed-route violations | 0 | 0 | | | flow |
 
 The cells marked * are not from the sign-off. `make start40` ran the start from rest at
-40 mV at commit bb78f92 (doc/start40.md): the harvest bench on transistors into stores held
+40 mV at commit 007c77d (doc/start40.md): the harvest bench on transistors into stores held
 at 2.0 and 2.3 V, then the regulator and clamp from rest on the line through those two
 currents, with the LDO core, trim comparator, clamp and bias extracted; the regulator drew
-at most 0.53, 0.36 and 0.41 uA (tt, ss_cold, ss_rclow) while the store rose from 2.0 V to
+at most 0.53, 0.36 and 0.40 uA (tt, ss_cold, ss_rclow) while the store rose from 2.0 V to
 EN's rise, against 4.4 to 9.4 uA (to EN's rise, commit d1df8a1) before the trim select's shifters got their keepers
 (doc/notes/trim-select-floating-shifters.md). The cold start from rest is held at tt in
 CI, and `make coldstarts` ran it at ss_cold and ff_hot at commit 54b2039

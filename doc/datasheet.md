@@ -289,8 +289,8 @@ at ss_cold. Runs outside CI add to this table. The whole-circuit cold start from
 CI, and `make coldstarts` runs it at ss_cold and ff_hot (doc/coldstart-corners.md). `make
 start40` runs a start from rest at 40 mV, the regulator and clamp on the harvest bench's own
 store current at the corner, with the drawn blocks extracted (doc/start40.md): at commit
-bb78f92 VOUT passed 1.14 V at 9.97, 9.89 and 10.04 ms at tt, ss_cold and ss_rclow, and the
-regulator drew at most 0.53, 0.36 and 0.41 uA while the store rose from 2.0 V to EN's rise. `make
+007c77d VOUT passed 1.14 V at 10.02, 9.54 and 10.05 ms at tt, ss_cold and ss_rclow, and the
+regulator drew at most 0.53, 0.36 and 0.40 uA while the store rose from 2.0 V to EN's rise. `make
 crossings` runs each block's shortest bench at the crossings of the ranges, such as slow
 devices when hot and fast devices at a 2.0 V store (doc/crossings.md), and
 doc/notes/crossings.md says what missed there and what was done about it.

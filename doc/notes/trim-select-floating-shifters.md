@@ -72,9 +72,10 @@ the same time the rail was up (1.204 V, store 3.28 V) and the regulator drew 0.6
 hand.)
 
 The bench's window now ends 20 mV below EN's rise, so that EN's edge and
-the LDO's first pass current stay out of that figure. `make start40` at commit bb78f92
-(doc/start40.md): VOUT past 1.14 V at 9.97 ms at tt, 9.89 ms at ss_cold (18.16 ms before)
-and 10.04 ms at ss_rclow; the regulator's largest store current from 2.0 V to 20 mV below
+the LDO's first pass current stay out of that figure. `make start40` at commit bb78f92:
+VOUT past 1.14 V at 9.97 ms at tt, 9.89 ms at ss_cold (18.16 ms before) and 10.04 ms at
+ss_rclow; at 007c77d, with the clamp's unused ammeter taken out of the deck, 10.02, 9.54
+and 10.05 ms (doc/start40.md), the drain the same to 0.005 uA; the regulator's largest store current from 2.0 V to 20 mV below
 EN's rise 0.53, 0.36 and 0.41 uA.
 
 ## A figure that leaned on the fault
